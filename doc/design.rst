@@ -1,0 +1,130 @@
+Praxel circuit design
+=====================
+
+Praxel is a second-order continuous-time delta-sigma modulator with a 5-level
+quantizer and NTF enhancement, clocked at 32 MHz (Ts = 31.25 ns) for a 500 kHz
+band. This page gives the signal conventions and the ports of every cell, so
+that the cells can be designed and tested on their own and still fit together
+in ``cells/praxel.spice``.
+
+Conventions
+-----------
+
+Every analog signal is differential. A name ending in ``p`` is the positive
+half and ``n`` the negative one, and a differential value is ``p - n``. The
+common mode of every signal path is ``vcm``, a divided ``vdd/2`` made by
+``feedback_dac``.
+
+The loop is scaled in quantizer steps (LSB). One LSB is 0.2 V differential at
+the last integrator's output X_Q. The code is ``c = ones(t) - 2`` and runs
+from -2 to +2. Full scale at the input is 0.6 V differential, so an input of
+0.3 V differential gives an average code of +1.
+
+Signs are chosen so that a positive input raises X_Q and the code:
+
+* ``vinp`` drives ``first_integrator/vgp`` through R_in, so ``x1`` falls and
+  X_Q rises.
+* DAC1 element k with ``sel[k] = 1`` sinks I_u1 from ``i1p`` (first
+  integrator ``vgp``) and sources I_u1 into ``i1n``. With 0 it does the
+  opposite. The net current into ``vgp`` is ``-2 I_u1 c``.
+* DAC2a element k with the retimed ``sel[k] = 1`` sources I_u2 into ``i2p``
+  (last integrator ``vgp``) and sinks it from ``i2n``. DAC2b takes the
+  retimed select delayed to the next rising edge and has the opposite sign.
+* The held X_Q minus the DAC3 level drives ``gp`` through C_S, and C_g
+  couples it into the last integrator, so X_Q gains ``+LPF(X_Q[n] - level)``.
+
+Loop coefficients
+-----------------
+
+The base loop filter is matched by impulse invariance to
+``NTF = (1 - z^-1)^2 / (1 - 1.219 z^-1 + 0.448 z^-2)`` with a DAC1 pulse from
+Ts/2 to 3Ts/2. ``model/loop.py`` computes the coefficients and the element
+values below from the NTF and the chosen capacitors.
+
+========================== ============ ==========================================
+Quantity                   Value        Made by
+========================== ============ ==========================================
+K1 (integrating path)      0.229        R1 = 639 kOhm, x1 to last ``vgp``
+K2 (feedforward)           0.781        C_ff = 0.167 pF, x1 to last ``vgp``
+KH (DAC2 pulse)            0.724        I_u2 = 0.29 uA a DAC2 element
+C1 (first integrator)      2 pF         1 LSB for Ts moves x1 by 0.234 V diff
+C_F (last integrator)      0.25 pF
+C_g, R_g (G1)              0.25 pF,     R_g C_g = Ts/3, R_g as four 166.8 kOhm
+                           41.7 kOhm    units, one a DAC3 inverter
+C_S (hold bank)            2 pF         one a side in each of two banks
+R_in                       20 kOhm      rppd, same unit as R_ref
+I_ref = vref/R_ref         15 uA        R_ref = 20 kOhm
+I_u1 (DAC1 element)        3.75 uA      I_ref/4, push-pull
+========================== ============ ==========================================
+
+Timing
+------
+
+================= ============================================================
+Time              Event
+================= ============================================================
+rising edge t_n   comparators decide, bank A holds X_Q[n] and drives G1,
+                  DAC2b takes -sel[n-1], the DWA pointer adds the ones of
+                  t[n-1] (captured at the falling edge before)
+t_n + 2 ns        t[n] settled, DAC3 switches, sel[n] settles
+t_n + Ts/2        retiming flip-flops take sel[n], DAC1 and DAC2a switch,
+                  the logic captures t[n], bank B starts to track X_Q
+================= ============================================================
+
+The banks swap every cycle. A bank tracks from the falling edge until the next
+rising edge, drives G1 for one period, then idles for half a period.
+
+Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
+after two synchronizing flip-flops, ``reset`` falls and ``run`` rises at cycle
+10, and ``data_valid`` rises at cycle 20 (625 ns).
+
+Cell ports
+----------
+
+``opamp`` (``cells/opamp.spice``, included by both integrators)
+
+=========== ===== ==============================================================
+Port        Dir   Description
+=========== ===== ==============================================================
+inp, inn    in    inputs; ``outp`` falls when ``inp`` rises
+outp, outn  out   outputs, common mode held at ``vcm`` by the CMFB
+vcm         in    common-mode reference
+ib          in    bias: ``feedback_dac`` sinks 10 uA from this node
+bias_en(b)  in    high (low) to run; every branch is cut when off
+vdd, vss    sup
+=========== ===== ==============================================================
+
+``first_integrator``: ``vinp vinn x1p x1n vgp vgn vcm ib reset resetb bias_en
+bias_enb vdd vss``. R_in from ``vinp`` to ``vgp``, C1 from ``vgp`` to ``x1p``
+(and the mirror image), ``reset`` high shorts C1.
+
+``last_integrator``: ``x1p x1n xqp xqn vgp vgn rp rn gp gn d3p0 d3p1 d3p2
+d3p3 d3n0 d3n1 d3n2 d3n3 vcm ib reset resetb bias_en bias_enb vdd vss``.
+R1 and C_ff from ``x1p`` to ``vgp``, C_F from ``vgp`` to ``xqp``, C_g from
+``gp`` to ``vgp``, one R_g unit from each ``d3pK`` to ``rp``.
+
+``enhancement_sampler``: ``xqp xqn vcm trka trkab drva drvab trkb trkbb drvb
+drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3
+d3n0 d3n1 d3n2 d3n3 vdd vss``. While ``trka`` is high, bank A's top plate
+follows ``xqp`` and its bottom plate sits at ``vcm``. While ``drva`` is high,
+the top plate goes to ``rp`` and the bottom plate to ``gp``. DAC3 is eight
+inverters supplied from ``vqh`` and ``vql``: ``d3pK`` is the inverse of
+``tbK`` and ``d3nK`` the inverse of ``tK``.
+
+``quantizer``: ``xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm
+bias_en bias_enb vdd vss``. On the rising edge of ``clkq``, ``tK`` goes high
+when ``xqp - xqn`` exceeds -0.3, -0.1, +0.1 and +0.3 V for K = 0 to 3, and
+the SR latches hold it until the next rising edge. The thresholds are
+±vref/3 and ±vref, and ``vqh - vql`` is 4 vref/3 about ``vcm``, all from
+the ladder fed by a mirror of ``ib`` (``feedback_dac`` sinks I_ref from it).
+
+``feedback_dac``: ``vref clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n ibo1 ibo2
+ibq vcm bias_en bias_enb vdd vss``. ``sel`` is retimed on the falling edge of
+``clkg`` for DAC1 and DAC2a, and once more on the rising edge for DAC2b.
+``ibo1`` and ``ibo2`` sink 10 uA, ``ibq`` sinks I_ref.
+
+``clocking``: ``clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
+lbias lreset lrun lvalid lsel0 lsel1 lsel2 lsel3 lcode0 lcode1 lcode2 bias_en
+bias_enb reset resetb sel0 sel1 sel2 sel3 data_valid code0 code1 code2 vdd
+vss``, kit cells only. The ``l`` inputs come from the logic and leave
+buffered.

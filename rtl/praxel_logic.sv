@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+// Digital side of the Praxel modulator: wake-up sequencer, DWA element rotation
+// and output encoder. pd clears every register at once, and after it falls two
+// synchronizing flip-flops raise bias_en, the integrators leave reset and the
+// quantizer starts at cycle 10, and data_valid rises at cycle 20. The thermometer
+// code is captured on the falling edge, once the comparators have settled, and
+// the DWA pointer steps by its number of ones on the following rising edge.
+module praxel_logic #(
+    parameter int RELEASE_CYCLE = 10,
+    parameter int VALID_CYCLE = 20
+) (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [3:0] thermometer,
+    output logic       bias_en,
+    output logic       reset,
+    output logic       run,
+    output logic       data_valid,
+    output logic [3:0] sel,
+    output logic [2:0] code
+);
+
+  logic       synchronizer;
+  logic [4:0] cycle;
+  logic [3:0] captured;
+  logic [1:0] pointer;
+  logic [2:0] ones;
+  logic [2:0] captured_ones;
+
+  function automatic logic [2:0] count_ones(input logic [3:0] bits);
+    return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+  endfunction
+
+  assign ones = count_ones(thermometer);
+  assign captured_ones = count_ones(captured);
+
+  // wake-up sequence
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      synchronizer <= 1'b0;
+      bias_en <= 1'b0;
+      cycle <= '0;
+      reset <= 1'b1;
+      run <= 1'b0;
+      data_valid <= 1'b0;
+    end else begin
+      synchronizer <= 1'b1;
+      bias_en <= synchronizer;
+      if (bias_en && cycle != 5'(VALID_CYCLE)) cycle <= cycle + 5'd1;
+      if (cycle == 5'(RELEASE_CYCLE - 3)) begin
+        reset <= 1'b0;
+        run <= 1'b1;
+      end
+      if (cycle == 5'(VALID_CYCLE - 3)) data_valid <= 1'b1;
+    end
+  end
+
+  // capture between decisions
+  always_ff @(negedge clk or posedge pd) begin
+    if (pd) begin
+      captured <= '0;
+      code <= '0;
+    end else begin
+      captured <= thermometer;
+      code <= ones - 3'd2;
+    end
+  end
+
+  // DWA pointer
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) pointer <= '0;
+    else if (run) pointer <= pointer + captured_ones[1:0];
+  end
+
+  // Elements pointer .. pointer + ones - 1 are selected. Counting from the
+  // pointer keeps the selection contiguous even for a code with a bubble.
+  // Two of the four elements are on while the quantizer is stopped.
+  always_comb begin
+    logic [1:0] offset;
+    sel = 4'b0101;
+    if (run)
+      for (int element = 0; element < 4; element++) begin
+        offset = 2'(element) - pointer;
+        sel[element] = {1'b0, offset} < ones;
+      end
+  end
+
+endmodule

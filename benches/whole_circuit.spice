@@ -2,6 +2,9 @@
 
 .include ../cells/praxel.spice
 
+* KLU is some 20 % faster on this netlist, and no .noise runs here.
+.option klu
+
 .param ts=31.25n
 .param release=150n
 

@@ -1,8 +1,8 @@
 * Praxel clocking and logic output buffers, kit cells only
 
 .subckt clocking clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias lreset lrun lvalid lsel0 lsel1 lsel2 lsel3 lcode0 lcode1 lcode2
-+ bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 data_valid code0 code1 code2 vdd vss
++ lbias lreset lrun lsel0 lsel1 lsel2 lsel3
++ bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd vss
 
 * clock input and power-down gate
 xclkin clkbuf clk vdd vss sg13g2_buf_2
@@ -10,10 +10,11 @@ xpdinv enable pd vdd vss sg13g2_inv_1
 xgate gated clkbuf enable vdd vss sg13g2_lgcp_1
 xclkg clkg gated vdd vss sg13g2_buf_4
 
-* Quantizer clock. run changes just after a rising edge, so it is latched
-* while the clock is low to avoid a runt first decision.
-xgateq gatedq clkg lrun vdd vss sg13g2_lgcp_1
-xclkq clkq gatedq vdd vss sg13g2_buf_2
+* Quantizer clock. The logic changes run only while the clock is low, so a
+* plain AND gives no runt. The delay cell holds the decision back until the
+* track switches' charge injection on X_Q has died away.
+xgateq gatedq clkg lrun vdd vss sg13g2_and2_1
+xclkq clkq gatedq vdd vss sg13g2_dlygate4sd3_1
 
 * sample-and-hold phases
 * qa toggles on each rising edge. Bank A drives while qa is high and bank B
@@ -32,7 +33,7 @@ xtrkab trkab trka vdd vss sg13g2_inv_1
 xtrkb trkb qb clkg vdd vss sg13g2_nor2_1
 xtrkbb trkbb trkb vdd vss sg13g2_inv_1
 
-* logic outputs
+* logic outputs to the analog blocks
 xbias bias_en lbias vdd vss sg13g2_buf_2
 xbiasb bias_enb lbias vdd vss sg13g2_inv_2
 xreset reset lreset vdd vss sg13g2_buf_2
@@ -41,10 +42,6 @@ xsel0 sel0 lsel0 vdd vss sg13g2_buf_1
 xsel1 sel1 lsel1 vdd vss sg13g2_buf_1
 xsel2 sel2 lsel2 vdd vss sg13g2_buf_1
 xsel3 sel3 lsel3 vdd vss sg13g2_buf_1
-xvalid data_valid lvalid vdd vss sg13g2_buf_1
-xcode0 code0 lcode0 vdd vss sg13g2_buf_1
-xcode1 code1 lcode1 vdd vss sg13g2_buf_1
-xcode2 code2 lcode2 vdd vss sg13g2_buf_1
 
 * wire loads
 cclkg clkg vss 20f

@@ -1,11 +1,7 @@
 * Praxel modulator, top level
 
-.include first_integrator.spice
-.include last_integrator.spice
-.include quantizer.spice
-.include enhancement_sampler.spice
-.include feedback_dac.spice
-.include clocking.spice
+* The six blocks come from the configuration's library (cells/NAME.spice),
+* so they are not included here, to avoid a second copy of each.
 
 * The logic runs in Icarus through d_cosim. Its vectors are listed MSB first,
 * as praxel_cosim packs them.
@@ -16,14 +12,16 @@
 .subckt praxel vdd vss vinp vinn vref clk pd code2 code1 code0 data_valid
 
 xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias lreset lrun lvalid lsel0 lsel1 lsel2 lsel3 lcode0 lcode1 lcode2
-+ bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 data_valid code0 code1 code2 vdd vss clocking
++ lbias lreset lrun lsel0 lsel1 lsel2 lsel3
++ bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd vss clocking
 
 * logic
+* data_valid and code leave as the logic drives them, since the logic's own
+* output cells will drive the pins.
 ainputs [clkg pd t3 t2 t1 t0] [dclk dpd dt3 dt2 dt1 dt0] praxel_to_digital
 alogic [dclk dpd dt3 dt2 dt1 dt0] [dbias dreset drun dvalid dsel3 dsel2 dsel1 dsel0 dcode2 dcode1 dcode0] praxel_digital
 aoutputs [dbias dreset drun dvalid dsel3 dsel2 dsel1 dsel0 dcode2 dcode1 dcode0]
-+ [lbias lreset lrun lvalid lsel3 lsel2 lsel1 lsel0 lcode2 lcode1 lcode0] praxel_to_analog
++ [lbias lreset lrun data_valid lsel3 lsel2 lsel1 lsel0 code2 code1 code0] praxel_to_analog
 
 * loop filter
 xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd vss first_integrator

@@ -75,8 +75,8 @@ The banks swap every cycle. A bank tracks from the falling edge until the next
 rising edge, drives G1 for one period, then idles for half a period.
 
 Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
-after two synchronizing flip-flops, ``reset`` falls and ``run`` rises at cycle
-10, and ``data_valid`` rises at cycle 20 (625 ns).
+after two synchronizing flip-flops, ``reset`` falls at cycle 10, and ``data_valid`` rises at cycle 20 (625 ns). The quantizer clock starts
+at cycle 8, so the first code is valid when the integrators leave reset.
 
 Cell ports
 ----------
@@ -124,7 +124,7 @@ ibq vcm bias_en bias_enb vdd vss``. ``sel`` is retimed on the falling edge of
 ``ibo1`` and ``ibo2`` sink 10 uA, ``ibq`` sinks I_ref.
 
 ``clocking``: ``clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-lbias lreset lrun lvalid lsel0 lsel1 lsel2 lsel3 lcode0 lcode1 lcode2 bias_en
-bias_enb reset resetb sel0 sel1 sel2 sel3 data_valid code0 code1 code2 vdd
-vss``, kit cells only. The ``l`` inputs come from the logic and leave
-buffered.
+lbias lreset lrun lsel0 lsel1 lsel2 lsel3 bias_en bias_enb reset resetb sel0
+sel1 sel2 sel3 vdd vss``, kit cells only. The ``l`` inputs come from the logic
+and leave buffered. ``clkq`` is the gated clock ANDed with ``run``, delayed so
+that the comparators decide after the track switches have let go of X_Q.

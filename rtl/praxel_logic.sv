@@ -2,11 +2,12 @@
 
 // Digital side of the Praxel modulator: wake-up sequencer, DWA element rotation
 // and output encoder. pd clears every register at once, and after it falls two
-// synchronizing flip-flops raise bias_en, the integrators leave reset and the
-// quantizer starts at cycle 10, and data_valid rises at cycle 20. The thermometer
-// code is captured on the falling edge, once the comparators have settled, and
-// the DWA pointer steps by its number of ones on the following rising edge.
+// synchronizing flip-flops raise bias_en, the quantizer clock starts at cycle 8,
+// the integrators leave reset at cycle 10 and data_valid rises at cycle 20. The
+// thermometer code is captured on the falling edge, once the comparators have
+// settled, and the DWA pointer steps by its number of ones on the next rising edge.
 module praxel_logic #(
+    parameter int RUN_CYCLE = 8,
     parameter int RELEASE_CYCLE = 10,
     parameter int VALID_CYCLE = 20
 ) (
@@ -22,6 +23,8 @@ module praxel_logic #(
 );
 
   logic       synchronizer;
+  logic       quantizer_on;
+  logic       converting;
   logic [4:0] cycle;
   logic [3:0] captured;
   logic [1:0] pointer;
@@ -42,18 +45,27 @@ module praxel_logic #(
       bias_en <= 1'b0;
       cycle <= '0;
       reset <= 1'b1;
-      run <= 1'b0;
+      quantizer_on <= 1'b0;
+      converting <= 1'b0;
       data_valid <= 1'b0;
     end else begin
       synchronizer <= 1'b1;
       bias_en <= synchronizer;
       if (bias_en && cycle != 5'(VALID_CYCLE)) cycle <= cycle + 5'd1;
+      if (cycle == 5'(RUN_CYCLE - 3)) quantizer_on <= 1'b1;
       if (cycle == 5'(RELEASE_CYCLE - 3)) begin
         reset <= 1'b0;
-        run <= 1'b1;
+        converting <= 1'b1;
       end
       if (cycle == 5'(VALID_CYCLE - 3)) data_valid <= 1'b1;
     end
+  end
+
+  // run gates the quantizer clock with an AND, so it changes only while the
+  // clock is low
+  always_ff @(negedge clk or posedge pd) begin
+    if (pd) run <= 1'b0;
+    else run <= quantizer_on;
   end
 
   // capture between decisions
@@ -70,16 +82,16 @@ module praxel_logic #(
   // DWA pointer
   always_ff @(posedge clk or posedge pd) begin
     if (pd) pointer <= '0;
-    else if (run) pointer <= pointer + captured_ones[1:0];
+    else if (converting) pointer <= pointer + captured_ones[1:0];
   end
 
   // Elements pointer .. pointer + ones - 1 are selected. Counting from the
   // pointer keeps the selection contiguous even for a code with a bubble.
-  // Two of the four elements are on while the quantizer is stopped.
+  // Two of the four elements are on until the loop converts.
   always_comb begin
     logic [1:0] offset;
     sel = 4'b0101;
-    if (run)
+    if (converting)
       for (int element = 0; element < 4; element++) begin
         offset = 2'(element) - pointer;
         sel[element] = {1'b0, offset} < ones;

@@ -60,7 +60,7 @@ module praxel_logic_tb;
       #1;
       check("bias_en", bias_en, edges >= 2);
       check("reset", reset, edges < 10);
-      check("run", run, edges >= 10);
+      check("run", run, edges >= 9);
       check("data_valid", data_valid, edges >= 20);
       count_unknown();
       if (edges > 40) begin

@@ -1,0 +1,74 @@
+* Last integrator, sums the integrating, feedforward and G1 paths
+
+.subckt last_integrator x1p x1n xqp xqn vgp vgn rp rn gp gn d3p0 d3p1 d3p2 d3p3
++ d3n0 d3n1 d3n2 d3n3 vcm ib reset resetb bias_en bias_enb vdd vss
+.include opamp.spice
+
+* R1, 639 kOhm as four units
+xr1p1 x1p r1p1 vss rppd w=0.5u l=314.3u b=0
+xr1p2 r1p1 r1p2 vss rppd w=0.5u l=314.3u b=0
+xr1p3 r1p2 r1p3 vss rppd w=0.5u l=314.3u b=0
+xr1p4 r1p3 vgp vss rppd w=0.5u l=314.3u b=0
+xr1n1 x1n r1n1 vss rppd w=0.5u l=314.3u b=0
+xr1n2 r1n1 r1n2 vss rppd w=0.5u l=314.3u b=0
+xr1n3 r1n2 r1n3 vss rppd w=0.5u l=314.3u b=0
+xr1n4 r1n3 vgn vss rppd w=0.5u l=314.3u b=0
+
+* capacitors from one 83.3 fF unit: C_ff 2, C_F 3, C_g 3
+xcffp1 x1p vgp cap_cmim w=7.4u l=7.4u
+xcffp2 x1p vgp cap_cmim w=7.4u l=7.4u
+xcffn1 x1n vgn cap_cmim w=7.4u l=7.4u
+xcffn2 x1n vgn cap_cmim w=7.4u l=7.4u
+xcfp1 vgp xqp cap_cmim w=7.4u l=7.4u
+xcfp2 vgp xqp cap_cmim w=7.4u l=7.4u
+xcfp3 vgp xqp cap_cmim w=7.4u l=7.4u
+xcfn1 vgn xqn cap_cmim w=7.4u l=7.4u
+xcfn2 vgn xqn cap_cmim w=7.4u l=7.4u
+xcfn3 vgn xqn cap_cmim w=7.4u l=7.4u
+xcgp1 gp vgp cap_cmim w=7.4u l=7.4u
+xcgp2 gp vgp cap_cmim w=7.4u l=7.4u
+xcgp3 gp vgp cap_cmim w=7.4u l=7.4u
+xcgn1 gn vgn cap_cmim w=7.4u l=7.4u
+xcgn2 gn vgn cap_cmim w=7.4u l=7.4u
+xcgn3 gn vgn cap_cmim w=7.4u l=7.4u
+
+* R_g, 166.8 kOhm a unit
+xrgp0 d3p0 rp vss rppd w=0.5u l=328.2u b=0
+xrgp1 d3p1 rp vss rppd w=0.5u l=328.2u b=0
+xrgp2 d3p2 rp vss rppd w=0.5u l=328.2u b=0
+xrgp3 d3p3 rp vss rppd w=0.5u l=328.2u b=0
+xrgn0 d3n0 rn vss rppd w=0.5u l=328.2u b=0
+xrgn1 d3n1 rn vss rppd w=0.5u l=328.2u b=0
+xrgn2 d3n2 rn vss rppd w=0.5u l=328.2u b=0
+xrgn3 d3n3 rn vss rppd w=0.5u l=328.2u b=0
+
+* power-down anchor
+* In power-down the virtual grounds, and through the reset switches the
+* outputs, follow x1, which rests at the input level. Left alone they sink to
+* vss, below the input pair's range, and the op-amp wakes latched.
+xparknp x1p bias_enb vgp vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xparkpp x1p bias_en vgp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xparknn x1n bias_enb vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xparkpn x1n bias_en vgn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* reset switches
+* Small, because C_F is only 0.25 pF. L = 1 um keeps the overdrive at slow.
+xresetnp vgp reset xqp vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetpp vgp resetb xqp vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetnn vgn reset xqn vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetpn vgn resetb xqn vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss opamp
++ input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18
++ miller_side=13u nulling_length=2u sense_length=1u
+
+* wiring
+cvgp vgp vss 3f
+cvgn vgn vss 3f
+cxqp xqp vss 10f
+cxqn xqn vss 10f
+crp rp vss 5f
+crn rn vss 5f
+cgp gp vss 3f
+cgn gn vss 3f
+.ends last_integrator

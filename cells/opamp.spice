@@ -1,0 +1,103 @@
+* Fully differential two-stage Miller op-amp with CMFB
+
+* The first integrator uses the defaults. Currents come in units of the
+* 10 uA bias: the tail carries tail_units x 20 uA and each output branch
+* sink_units x 20 uA.
+.subckt opamp inp inn outp outn vcm ib bias_en bias_enb vdd vss
++ input_width=120u input_length=2u input_fingers=12 tail_units=6 sink_units=11
++ miller_side=28u nulling_length=3u sense_length=0.5u
+
+* bias from ib
+* In power-down ib is pulled to vdd, which turns off the diode and every
+* mirror of it.
+xbias ib ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xpu ib bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbias2 nb ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xnb nb nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+cib ib vss 10f
+cnb nb vss 10f
+
+* Both NMOS bias lines start from vss. A tail line left floating high turned
+* the CMFB tails on hard at wake-up and shut the output stage off, and a slow,
+* heavily loaded tail line let the sinks pull the outputs down first. Either
+* way the outputs dragged the inputs below the pair's range through the reset
+* switches, and the op-amp latched there. With short tail devices the tail
+* line now comes up well before the sink line.
+xparknb nb bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xparkns ns bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* The sinks get their own bias line. Sharing the tail's line let the output
+* common mode reach the tail through the sinks' gate-drain capacitance.
+xbias3 ns ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xns ns ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+cns ns vss 10f
+
+* power-down switches of the NMOS sources
+* Minimum length for low leakage.
+* The output stage has its own switch, because a shared source node would
+* join the tail and the sinks in power-down.
+xs1 s1 bias_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+xs2 s2 bias_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* input pair and tail
+* L = 2 um because the lv NMOS has little output resistance. The default
+* 120 um x 2 um pair is sized by hand from the kit's mismatch coefficient for
+* a 3 sigma offset under 2 mV. The 4 um tail keeps the common-mode gain
+* through the feedback capacitors low.
+xinp fn inp tail vss sg13_lv_nmos w={input_width} l={input_length} ng={input_fingers}
++ ad={input_width*0.19u} as={input_width/input_fingers*(0.68u+(input_fingers-2)*0.19u)}
++ pd={input_width+input_fingers*0.38u}
++ ps={2*(input_width/input_fingers*(2+(input_fingers-2)/2)+0.68u+(input_fingers-2)*0.19u)}
+xinn fp inn tail vss sg13_lv_nmos w={input_width} l={input_length} ng={input_fingers}
++ ad={input_width*0.19u} as={input_width/input_fingers*(0.68u+(input_fingers-2)*0.19u)}
++ pd={input_width+input_fingers*0.38u}
++ ps={2*(input_width/input_fingers*(2+(input_fingers-2)/2)+0.68u+(input_fingers-2)*0.19u)}
+xtail tail nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 m={tail_units} ad=1.9p as=1.9p pd=10.76u ps=10.76u
+ctail tail vss 5f
+
+* first-stage loads
+* Each load is a fixed part from ib and 20 uA from the CMFB. The fixed part
+* stays below half the tail at every corner, so the CMFB can take up the
+* 5 to 15 % spread between the PMOS and NMOS mirrors.
+xloadp fp ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xloadn fn ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcmfbp fp cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcmfbn fn cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+cfp fp vss 5f
+cfn fn vss 5f
+
+* The first-stage outputs are held at vdd in power-down. Left floating, they
+* sit low enough for the wide output devices to leak microamps into the
+* feedback network.
+xoffp fp bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoffn fn bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* output stage
+* 10 uA per 8 um PMOS unit, the same density as the loads, so the first-stage
+* level tracks the loads. Sinks at L = 2 um for gain.
+xoutp outp fp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={2*sink_units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xoutn outn fn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={2*sink_units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xsinkp outp ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xsinkn outn ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8p pd=20.76u ps=41.36u
+coutp outp vss 10f
+coutn outn vss 10f
+
+* Miller compensation
+* The nulling resistor is about 1/gm of the output stage.
+xrzp fp zp vss rppd w=1u l={nulling_length} b=0
+xrzn fn zn vss rppd w=1u l={nulling_length} b=0
+xccp zp outp cap_cmim w={miller_side} l={miller_side}
+xccn zn outn cap_cmim w={miller_side} l={miller_side}
+
+* CMFB
+* Two pairs compare each output with vcm, so a differential swing cancels in
+* the summed sense current and no resistive sense loads the outputs.
+xsensep cm outp ta vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrefp vdd vcm ta vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xsensen cm outn tb vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrefn vdd vcm tb vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xtaila ta nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+xtailb tb nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+xcm cm cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+ccm cm vss 5f
+.ends opamp

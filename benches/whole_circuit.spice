@@ -6,7 +6,7 @@
 .option klu
 
 .param ts=31.25n
-.param release=150n
+.param release=400n
 
 * supplies, reference and input through their source impedances
 vsupply vdd 0 {vdd}
@@ -45,17 +45,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* release at 150 ns, data_valid about 21 cycles later, then 128 cycles
-tran 0.1n 4.85u
+* release at 400 ns, data_valid about 21 cycles later, then 128 cycles
+tran 0.1n 5.1u 0 1n
 rusage time
 
 let current = -(i(vsupply) + i(vreference))
-meas tran pd_current avg current from=40n to=140n
+meas tran pd_current avg current from=250n to=390n
 let pd_current_ua = pd_current * 1e6
 print pd_current_ua
 
 meas tran valid_at when v(data_valid)=0.6 rise=1
-let wake_ns = (valid_at - 150n) * 1e9
+let wake_ns = (valid_at - 400n) * 1e9
 print wake_ns
 let window_end = valid_at + 128 * 31.25n
 let supply = -(v(vdd) * i(vsupply) + v(vref) * i(vreference))

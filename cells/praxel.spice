@@ -4,9 +4,11 @@
 * so they are not included here, to avoid a second copy of each.
 
 * The logic runs in Icarus through d_cosim. Its vectors are listed MSB first,
-* as praxel_cosim packs them.
+* as praxel_cosim packs them. The input bridge has one threshold: with a band
+* between in_low and in_high it passes an unknown on every edge, and Verilog
+* counts 0 to x and x to 1 as two rising edges.
 .model praxel_digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/praxel_cosim.vvp"]
-.model praxel_to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+.model praxel_to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model praxel_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 .subckt praxel vdd vss vinp vinn vref clk pd code2 code1 code0 data_valid

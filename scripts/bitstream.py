@@ -10,7 +10,7 @@ import numpy as np
 VOLTS_PER_CODE = 0.3  # differential input for one code step
 FULL_SCALE = 0.6
 WINDOW = 128
-COLUMNS = ("time", "v(clk)", "v(pd)", "v(data_valid)", "v(code2)", "v(code1)", "v(code0)")
+COLUMNS = ("time", "v(clk)", "v(pd)", "v(data_valid)", "v(code2)", "v(code1)", "v(code0)", "xq")
 
 
 class BadInput(Exception):
@@ -95,7 +95,9 @@ def main(argv=None):
     except BadInput as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
+    held = np.interp(edges, table["time"], table["xq"])
     print(f"mean_code = {np.mean(codes):.6f}")
+    print(f"xq_ac_rms_v = {np.std(held):.6f}")
     # The rows bound the size of an error, so it is printed without its sign too.
     if arguments.mode == "dc":
         error = dc_error_pct(codes, arguments.input)

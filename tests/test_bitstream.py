@@ -22,8 +22,9 @@ def write_table(path, codes, valid_cycle=20, before=-2, points_per_cycle=8, vali
     code = np.array(sequence)[code_index] & 7
     valid = np.where(valid & (time >= (valid_cycle + 1 / points_per_cycle) * TS), VDD, 0.0)
     pd = np.zeros_like(time)
-    columns = [time, clock, pd, valid] + [np.where((code >> bit) & 1, VDD, 0.0) for bit in (2, 1, 0)]
-    names = "time v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0)"
+    xq = 0.1 * np.sin(2 * np.pi * time / (4 * TS))
+    columns = [time, clock, pd, valid] + [np.where((code >> bit) & 1, VDD, 0.0) for bit in (2, 1, 0)] + [xq]
+    names = "time v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq"
     lines = [names] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -62,6 +63,13 @@ def test_negative_codes_and_bit_order(tmp_path, capsys):
     found = figures(capsys, "dc", "--input", "-0.45", "--file", str(path))
     assert found["mean_code"] == pytest.approx(-1.5)
     assert found["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_xq_rms_about_its_mean(tmp_path, capsys):
+    # X_Q is 0.1 sin(2 pi t / 4 Ts), sampled at the edges: 0, 0.1, 0, -0.1, ...
+    path = write_table(tmp_path / "bits.txt", [1] * 128, points_per_cycle=16)
+    found = figures(capsys, "dc", "--input", "0.3", "--file", str(path))
+    assert found["xq_ac_rms_v"] == pytest.approx(0.1 / np.sqrt(2), rel=0.02)
 
 
 def test_window_starts_at_data_valid(tmp_path, capsys):

@@ -1,0 +1,121 @@
+enhancement sampler testbench: track switch, kick on X_Q and hold error
+
+.param ts=31.25n
+.param edge=0.1n
+.param gap=0.2n
+
+* supplies, rails and references
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Vhigh vqh 0 {vdd/2 + 0.2}
+Vlow vql 0 {vdd/2 - 0.2}
+
+* phases: a bank tracks from a falling edge to the next rising edge, drives for a period, then idles
+Vtrka trka 0 pulse(0 {vdd} {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrkab trkab 0 pulse({vdd} 0 {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vdrva drva 0 pulse(0 {vdd} {2*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
+Vdrvab drvab 0 pulse({vdd} 0 {2*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
+Vtrkb trkb 0 pulse(0 {vdd} {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrkbb trkbb 0 pulse({vdd} 0 {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vdrvb drvb 0 pulse(0 {vdd} {3*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
+Vdrvbb drvbb 0 pulse({vdd} 0 {3*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
+
+* X_Q levels, four cycles each, changing at falling edges
+Vxdiff xdiff 0 pwl(0 0 {4.5*ts} 0 {4.5*ts+1n} 0.4 {8.5*ts} 0.4 {8.5*ts+1n} -0.4
++ {12.5*ts} -0.4 {12.5*ts+1n} 0.2 {16.5*ts} 0.2 {16.5*ts+1n} -0.2)
+Bxqp xqpsource 0 v = {vdd/2} + v(xdiff)/2
+Bxqn xqnsource 0 v = {vdd/2} - v(xdiff)/2
+Rxqp xqpsource xqp 1k
+Rxqn xqnsource xqn 1k
+Cxqp xqp 0 0.3p
+Cxqn xqn 0 0.3p
+
+* thermometer code from the quantizer, two levels up
+Vt0 t0 0 {vdd}
+Vt1 t1 0 {vdd}
+Vt2 t2 0 {vdd}
+Vt3 t3 0 0
+Vtb0 tb0 0 0
+Vtb1 tb1 0 0
+Vtb2 tb2 0 0
+Vtb3 tb3 0 {vdd}
+
+Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
++ vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
+
+* G1 network: one R_g unit from each DAC3 output, C_g into the last integrator's virtual ground
+XRgp0 d3p0 rp 0 rppd w=0.5u l=320u b=0
+XRgp1 d3p1 rp 0 rppd w=0.5u l=320u b=0
+XRgp2 d3p2 rp 0 rppd w=0.5u l=320u b=0
+XRgp3 d3p3 rp 0 rppd w=0.5u l=320u b=0
+XRgn0 d3n0 rn 0 rppd w=0.5u l=320u b=0
+XRgn1 d3n1 rn 0 rppd w=0.5u l=320u b=0
+XRgn2 d3n2 rn 0 rppd w=0.5u l=320u b=0
+XRgn3 d3n3 rn 0 rppd w=0.5u l=320u b=0
+XCgp gp virtualground cap_cmim w=12.9u l=12.9u
+XCgn gn virtualground cap_cmim w=12.9u l=12.9u
+Vvirtual virtualground 0 {vdd/2}
+
+* static copy for the track switch: bank A tracking and driving at once
+Vsweep xstatic 0 0.55
+Voffset xstatic rstatic -10m
+Von on 0 {vdd}
+Voff off 0 0
+Xstatic xstatic xstatic vcm on off on off off on off on t0 t1 t2 t3 tb0 tb1 tb2 tb3
++ vqh vql rstatic rstatic gstatic gstatic s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 enhancement_sampler
+Vground gstatic 0 {vdd/2}
+
+.control
+set num_threads=1
+
+* track switch resistance over the signal range
+dc Vsweep 0.25 0.85 0.005
+let resistance = 2 * abs(v(xstatic) - v(xstatic.xbankap.top)) / abs(i(Voffset))
+let switch_kohm = vecmax(resistance) / 1000
+echo "switch_kohm = $&switch_kohm"
+
+save v(xqp) v(xqn) v(xdiff) v(xdut.xbankap.top) v(xdut.xbankap.bottom) v(xdut.xbankan.top) v(xdut.xbankan.bottom) v(xdut.xbankbp.top) v(xdut.xbankbp.bottom) v(xdut.xbankbn.top) v(xdut.xbankbn.bottom)
+tran 0.02n 625n 0 0.1n
+rusage totcpu
+
+* kick on X_Q during the 2 ns after each rising edge, cycles 2 to 19
+let kick = abs(v(xqp) - v(xqn) - v(xdiff))
+let worst = 0
+let cycle = 2
+while cycle < 20
+  let start = cycle * 31.25e-9
+  let stop = start + 2e-9
+  meas tran peak max kick from=$&start to=$&stop
+  if peak > worst
+    let worst = peak
+  end
+  let cycle = cycle + 1
+end
+let kick_mv = 1000 * worst
+echo "kick_mv = $&kick_mv"
+
+* hold error, bank A at even edges and bank B at odd ones, just after the track gate opens
+let helda = v(xdut.xbankap.top) - v(xdut.xbankap.bottom) - v(xdut.xbankan.top) + v(xdut.xbankan.bottom)
+let heldb = v(xdut.xbankbp.top) - v(xdut.xbankbp.bottom) - v(xdut.xbankbn.top) + v(xdut.xbankbn.bottom)
+let worst = 0
+let cycle = 4
+while cycle < 20
+  let hold = cycle * 31.25e-9
+  let probe = hold + 0.18e-9
+  meas tran source find v(xdiff) at=$&hold
+  if cycle % 2 = 0
+    meas tran held find helda at=$&probe
+  else
+    meas tran held find heldb at=$&probe
+  end
+  let error = abs(held - source)
+  if error > worst
+    let worst = error
+  end
+  let cycle = cycle + 1
+end
+let error_mv = 1000 * worst
+echo "error_mv = $&error_mv"
+.endc
+.end

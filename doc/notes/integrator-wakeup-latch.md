@@ -34,3 +34,31 @@ Two more changes were tried in the run folder, and neither went in:
 With the reference halves on the first-stage outputs, the latch can be broken only if the CMFB carries more than the fixed loads, so in weak inversion its loop transconductance is at least that of the input pair. The last op-amp has a Miller capacitor of only 0.25 pF and a feedback factor near 0.3, so its common-mode loop then crosses well above its differential one. A cross-coupled reset has the open-loop problem above in both integrators.
 
 The common-mode loop gain of the benches (T = H/(1 - H)) was checked against a Tian probe at the sense gates on a copy of each cell. They agreed within 1 deg for the present CMFB and for the reference-halves version.
+
+## Cause and fix taken
+
+Probing both op-amps in the integrator_wake bench showed three things. The
+NMOS bias lines floated up to vdd in power-down, so at wake-up the CMFB tails
+turned on hard and shut the output stage off. With the lines parked at vss
+instead, the tail line (about 11 pF of 40 um x 4 um devices fed by 20 uA) took
+some 150 ns to come up, and the sinks won the race and pulled the outputs
+down. And the last integrator's virtual grounds had no path to a sane level in
+power-down, so they rested near vss, below the input pair's range.
+
+We now park both bias lines at vss in power-down, use 10 um x 1 um tail
+devices so the tail line comes up well before the sink line, and tie the last
+integrator's virtual grounds to x1 (at the input level) while bias_en is low.
+The benches that show it also leave the signal nodes at their power-down
+operating point instead of forcing them to 0 V, as a long power-down does.
+
+| Corner | x1_cm_error_mv | xq_cm_error_mv | x1_slope_v_per_us |
+|---|---|---|---|
+| tt | 30 | 14 | -7.19 |
+| slow | -532 | -539 | 0.04 |
+| fast | 63 | 82 | -8.68 |
+
+Both integrators now wake at tt and fast. At slow they still latch, and that
+case is open in signoff/pending. The loop figures after the change are
+pm_deg 74.3/78.7/70.0 and cm_pm_deg 75.6/75.7/75.2 (loop_first) and
+pm_deg 67.8/68.5/67.1 and cm_pm_deg 49.0/44.6/51.4 (loop_last) at tt, slow
+and fast.

@@ -26,12 +26,17 @@ cdrvbb drvbb 0 20f
 cclkq clkq 0 60f
 cclkg clkg 0 80f
 
-.save v(clk) v(clkg) v(clkq) v(trka) v(trkb) v(drva) v(drvb) v(pd)
+.save i(vsupply) v(clk) v(clkg) v(clkq) v(trka) v(trkb) v(drva) v(drvb) v(pd)
 
 .control
 set num_threads=1
 tran 20p 600n 0 1n
 rusage time
+
+* power-down current with the clock running
+meas tran pd_supply avg i(vsupply) from=40n to=95n
+let pd_current_ua = -pd_supply * 1e6
+print pd_current_ua
 
 * first gated edge after the release, and the first quantizer clock after run
 meas tran release_edge when v(clkg)=0.6 rise=1

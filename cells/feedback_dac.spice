@@ -109,9 +109,13 @@ XMo2 ibo2 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 
 * common-mode divider, pulled to vss when off
 XMvs vt bias_enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XRvt vt vcm vss rppd w=0.5u l=23.2u b=0
-XRvb vcm vss vss rppd w=0.5u l=23.2u b=0
-XCvcm vcm vss cap_cmim w=25u l=25u
+* About 1 kOhm and 10 pF. The idle sample-and-hold banks hang 8 pF between
+* X_Q and vcm while the loop starts, and a weaker divider let the op-amps'
+* common mode drag vcm, and with it their own CMFB target, down to vss.
+* The top resistor is short by the switch's resistance.
+XRvt vt vcm vss rppd w=2u l=14.6u b=0
+XRvb vcm vss vss rppd w=2u l=15.4u b=0
+XCvcm vcm vss cap_cmim w=80u l=80u
 Cvcm vcm vss 20f
 
 * clock phases

@@ -42,14 +42,19 @@ xrgn1 d3n1 rn vss rppd w=0.5u l=328.2u b=0
 xrgn2 d3n2 rn vss rppd w=0.5u l=328.2u b=0
 xrgn3 d3n3 rn vss rppd w=0.5u l=328.2u b=0
 
-* power-down anchor
-* In power-down the virtual grounds, and through the reset switches the
-* outputs, follow x1, which rests at the input level. Left alone they sink to
-* vss, below the input pair's range, and the op-amp wakes latched.
-xparknp x1p bias_enb vgp vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xparkpp x1p bias_en vgp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xparknn x1n bias_enb vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xparkpn x1n bias_en vgn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* common-mode anchor
+* While reset is high (power-down included) both virtual grounds sit at the
+* common mode of x1, which rests at the input level in power-down and at vcm
+* once the first op-amp runs. With its inputs free, the last op-amp sank to
+* vss in power-down or fell there while its bias came up, and with the reset
+* switches closed it stayed latched below the input pair's range. The short
+* between the two keeps x1's difference off the inputs.
+xanchornp x1p reset vgp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xanchorpp x1p resetb vgp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xanchornn x1n reset vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xanchorpn x1n resetb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xshortn vgp reset vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xshortp vgp resetb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * reset switches
 * Small, because C_F is only 0.25 pF. L = 1 um keeps the overdrive at slow.
@@ -60,7 +65,7 @@ xresetpn vgn resetb xqn vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1
 
 xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss opamp
 + input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18
-+ miller_side=13u nulling_length=2u sense_length=1u
++ miller_side=14u nulling_length=2u sense_length=1u
 
 * wiring
 cvgp vgp vss 3f

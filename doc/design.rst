@@ -72,11 +72,20 @@ t_n + Ts/2        retiming flip-flops take sel[n], DAC1 and DAC2a switch,
 ================= ============================================================
 
 The banks swap every cycle. A bank tracks from the falling edge until the next
-rising edge, drives G1 for one period, then idles for half a period.
+rising edge, drives G1 for one period, then idles for half a period. Until
+``run`` rises both banks track X_Q and neither drives, so no bank reaches X_Q
+holding a stale voltage when the loop starts.
 
 Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
 after two synchronizing flip-flops, ``reset`` falls at cycle 10, and ``data_valid`` rises at cycle 20 (625 ns). The quantizer clock starts
 at cycle 8, so the first code is valid when the integrators leave reset.
+
+In power-down every signal node of the integrators rests at the input level:
+the first integrator's through R_in and its reset switches, and the last
+integrator's through a switch from x1 to its virtual grounds that is closed
+while ``bias_en`` is low. The op-amps' NMOS bias lines are held at vss. Both
+conditions keep the input pairs inside their range while the op-amps wake with
+the reset switches closed, which is where they otherwise latch.
 
 Cell ports
 ----------

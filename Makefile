@@ -6,9 +6,12 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic-bench sine test unit signoff loop
+.PHONY: all deps rtl logic-bench sine test unit signoff loop
 
 all: rtl
+
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 rtl: $(LOGIC)/praxel_cosim.vvp
 
@@ -23,14 +26,14 @@ logic-bench:
 	vvp -n $(LOGIC)/praxel_logic_tb.vvp
 
 # whole circuit at typical with a -3 dBFS sine, and its plot
-sine: rtl
+sine: deps rtl
 	signoff sim signoff/praxel.toml sine --corner tt --out $(BUILD)/signoff/sine
 	python3 scripts/plot_bitstream.py $(BUILD)/signoff/sine/spec/sine/tt/bits.txt doc/sine_tt.png
 
 loop:
 	python3 model/loop.py
 
-unit:
+unit: deps
 	python3 -m pytest -q tests
 
 signoff: rtl

@@ -41,8 +41,9 @@ First review
      - blocks the design at slow
      - Long channels or transmission gates with 0.15 V of overdrive;
        S&H track switch at most 1.5 kOhm.
-     - ``sampler`` bench ``switch_kohm`` and ``quantizer`` bench
-       ``decision_ns`` at every corner (project rows).
+     - ``sampler`` bench ``switch_kohm`` (project row ``track_switch``) and
+       ``quantizer`` bench ``decision_ns`` (project row ``decision_time``,
+       open at fast) at every corner.
    * - 4
      - The CPU time did not add up: about 480 CPU-minutes for CI.
      - blocks CI
@@ -54,8 +55,8 @@ First review
        0.23 V while the comparators decide.
      - costs SNDR, risks instability
      - The idle bank tracks from the falling edge to the next rising edge.
-     - ``clocking`` bench (``track_after_fall_ns``, ``drive_gap_ps``) and
-       ``sampler`` bench (``kick_mv``).
+     - ``clocking`` bench (project rows ``track_after_fall`` and
+       ``bank_overlap``) and ``sampler`` bench (``kick_mv``, printed).
    * - 6
      - A DWA pointer stepped by the signed code stalls at code 0 (52.6 dB
        with 1 % mismatch).
@@ -70,7 +71,8 @@ First review
      - costs the DC row
      - First op-amp 2 mV, reference amplifier 1 mV, residue 4.5 mV.
      - ``dc_offsets`` row with mismatch samples, and the project row
-       ``dc_offsets_positive`` at +0.3 V.
+       ``dc_offsets_positive`` at +0.3 V. The offsets of both amplifiers are
+       not printed yet.
    * - 8
      - A 15 uA diode mirror slews the 15 pF DAC gate line for 0.55 us, so
        the DAC is not settled at data-valid.
@@ -84,7 +86,7 @@ First review
      - costs wake-up and agreement
      - Ladder of 80 uA or more, time constant at most 50 ns.
      - ``quantizer`` bench ``span_error_pct`` 250 ns after bias_en (project row
-       ``ladder_settled``).
+       ``ladder_settled``, met at tt, open at slow and fast).
    * - 10
      - C_S in series with C_g moves the enhancement pole from 0.05 to 0.22.
      - costs margin
@@ -128,8 +130,8 @@ Second review
      - The whole-circuit benches print the RMS of X_Q about its mean
        (``xq_ac_rms_v``), which the time-stepped loop puts at 0.125 V with the
        G1 path and 0.074 V without it.
-     - Still open: the model comparison of that figure at every corner is
-       pending (``model``).
+     - Still open (``g1/agreement`` in ``signoff/pending``). At +0.3 V and tt
+       the transistors give 0.071 V, close to the loop without G1.
    * - 3
      - Mismatch is run only at -0.3 V, where offset and gain errors can
        cancel. A sample that passes there can miss at +0.3 V.
@@ -142,8 +144,9 @@ Second review
        is released.
      - costs stability at wake-up
      - Ladder of 80 uA or more, span within 1 % at 250 ns after bias_en.
-     - ``quantizer`` bench ``span_error_pct`` (project row
-       ``ladder_settled``).
+     - Already handled: the ladder runs at 120 uA. ``quantizer`` bench
+       ``span_error_pct`` (project row ``ladder_settled``) is 0.58 % at tt
+       and 5.4 % at slow, and gives no value at fast, so the row is open.
    * - 5
      - The DWA pointer reads the thermometer code on the edge that changes
        it, so a fast comparator makes it step by the new code.

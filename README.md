@@ -89,9 +89,10 @@ Icarus Verilog, and Python 3 with the packages of `requirements.txt`.
 
 Each whole-circuit transient (5.1 us, 163 clock cycles, 11 nodes saved) took
 441 to 500 s of ngspice analysis time in the `make test` run, with eight
-running at once, and 497 to 546 CPU-seconds run alone on one thread
-(`/usr/bin/time` around `signoff sim ... --corner tt`). The plan's budget is
-360 s, so this is over budget. The first 1.3 us of the dc bench took 11,753
+running at once. Run alone on one thread, the sine and dc_positive benches at
+tt took 455 and 454 CPU-seconds (`/usr/bin/time` around
+`signoff sim signoff/praxel.toml BENCH --corner tt`). The plan's budget is
+360 s, so this is about a quarter over budget. The first 1.3 us of the dc bench took 11,753
 time points, about 280 a clock cycle against the plan's 110. What was tried:
 
 | Change | Effect on the 1.3 us run |
@@ -101,8 +102,9 @@ time points, about 280 a clock cycle against the plan's 110. What was tried:
 | trtol = 20 | no change |
 | trapezoidal integration instead of Gear | 22 % less CPU, not kept: not run at slow and fast |
 
-The whole `make test` run took about 18 minutes on 8 cores; its CPU time is
-about 13 whole-circuit transients of 8 minutes (about 105 CPU-minutes) plus
+The whole `.ci/run` (unit tests, then `make test`) took 1114 s on 8 cores on a
+clean clone; its CPU time is
+about 13 whole-circuit transients of 7.5 minutes (about 100 CPU-minutes) plus
 the block benches and faults, within the plan's 150 CPU-minutes. On a 2-core
 machine that is about an hour.
 

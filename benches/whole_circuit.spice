@@ -48,7 +48,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* release at 400 ns, data_valid about 21 cycles later, then 128 cycles
+* The control lines cannot read .param, so the pd-current window and the run
+* length below assume the release at 400 ns; the wake time is measured from
+* pd itself.
 tran 0.1n 5.1u 0 1n
 rusage time
 
@@ -57,8 +59,9 @@ meas tran pd_current avg current from=250n to=390n
 let pd_current_ua = pd_current * 1e6
 print pd_current_ua
 
+meas tran released when v(pd)=0.6 fall=1
 meas tran valid_at when v(data_valid)=0.6 rise=1
-let wake_ns = (valid_at - 400n) * 1e9
+let wake_ns = (valid_at - released) * 1e9
 print wake_ns
 let window_end = valid_at + 128 * 31.25n
 let supply = -(v(vdd) * i(vsupply) + v(vref) * i(vreference))

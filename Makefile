@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl logic-bench sine test unit signoff loop
+.PHONY: all deps rtl logic-bench sine test unit signoff loop crossings duty-corners
 
 all: rtl
 
@@ -32,6 +32,25 @@ sine: deps rtl
 
 loop:
 	python3 model/loop.py
+
+# Runs outside CI, each recorded in doc/ with its failures. A run that misses
+# or fails is kept in the page, so these targets do not stop on it.
+JOBS ?= 4
+CROSSINGS := ss_hot_low ff_cold_low tt_low tt_high ss_fast_passives ff_slow_passives
+
+crossings: rtl
+	rm -rf $(BUILD)/crossings
+	for corner in $(CROSSINGS); do for bench in dc_positive dc_negative; do \
+	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0-$$1 > /dev/null 2>&1; true'
+	python3 scripts/collect_runs.py doc/crossings.md "Crossings of the operating ranges" "make crossings" $(BUILD)/crossings/*
+
+duty-corners: rtl
+	rm -rf $(BUILD)/duty
+	for corner in slow fast; do for bench in duty_cycle overload; do \
+	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/duty/$$0-$$1 > /dev/null 2>&1; true'
+	python3 scripts/collect_runs.py doc/duty_cycle.md "Duty cycling and overload at slow and fast" "make duty-corners" $(BUILD)/duty/*
 
 unit: deps
 	python3 -m pytest -q tests

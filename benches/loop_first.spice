@@ -57,6 +57,11 @@ let idd_ma = -i(vdd)*1e3
 echo "idd_ma = $&idd_ma"
 let x1_cm_v = v(x1p)
 echo "x1_cm_v = $&x1_cm_v"
+* input-referred offset: the DC loop holds the output difference at zero
+let offset_mv = (v(vgp) - v(vgn)) * 1e3
+echo "offset_mv = $&offset_mv"
+let cm_error_mv = abs(v(x1p) - v(vcm)) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
 
 * differential: the two-node admittance matrix from two test currents
 alter iinp acmag=1

@@ -61,6 +61,11 @@ let idd_ma = -i(vdd)*1e3
 echo "idd_ma = $&idd_ma"
 let xq_cm_v = v(xqp)
 echo "xq_cm_v = $&xq_cm_v"
+* input-referred offset: the DC loop holds the output difference at zero
+let offset_mv = (v(vgp) - v(vgn)) * 1e3
+echo "offset_mv = $&offset_mv"
+let cm_error_mv = abs(v(xqp) - v(vcm)) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
 
 * differential: the two-node admittance matrix from two test currents
 alter iinp acmag=1

@@ -1,47 +1,7 @@
-* Whole-circuit bench environment: sources, loads, start state and measures
+* Whole-circuit bench: one wake-up from power-down, then 128 cycles of conversion
 
-.include ../cells/praxel.spice
-
-* KLU is some 20 % faster on this netlist, and no .noise runs here.
-.option klu
-
-.param ts=31.25n
-.param release=400n
-
-* supplies, reference and input through their source impedances
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vreference vref_source 0 {vref}
-rreference vref_source vref 50
-vinput_p input_p 0 sin({vdd/2} {amplitude/2} {frequency} 0 0 {phase})
-vinput_n input_n 0 sin({vdd/2} {-amplitude/2} {frequency} 0 0 {phase})
-vinput_offset_p vinp_source input_p {offset/2}
-vinput_offset_n input_n vinn_source {offset/2}
-rinput_p vinp_source vinp 100
-rinput_n vinn_source vinn 100
-
-* clock and power-down request, 100 ps edges through 50 Ohm
-vclock clk_source 0 pulse(0 {vdd} {ts/2} 100p 100p {ts/2 - 100p} {ts})
-rclock clk_source clk 50
-vpowerdown pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
-rpowerdown pd_source pd 50
-
-xdut vdd vss vinp vinn vref clk pd code2 code1 code0 data_valid praxel
-
-* output pins
-ccode2 code2 0 20f
-ccode1 code1 0 20f
-ccode0 code0 0 20f
-cvalid data_valid 0 20f
-
-* after a long power-down, with the quantizer's latches resolved (an
-* operating point leaves them balanced, which no real latch stays)
-.ic v(xdut.vcm)=0 v(xdut.vqh)=0 v(xdut.vql)=0
-+ v(xdut.t0)=0 v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0
-+ v(xdut.tb0)={vdd} v(xdut.tb1)={vdd} v(xdut.tb2)={vdd} v(xdut.tb3)={vdd}
-
-.save v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) v(xdut.xqp) v(xdut.xqn)
-+ v(xdut.vg1p) v(xdut.vg1n) v(vdd) v(vref) i(vsupply) i(vreference)
+.param release=400n sleep=1 wake=2 step_at=1 step_offset=0
+.include whole_circuit_environment.spice
 
 .control
 set num_threads=1
@@ -51,13 +11,18 @@ set wr_vecnames
 * The control lines cannot read .param, so the pd-current window and the run
 * length below assume the release at 400 ns; the wake time is measured from
 * pd itself.
-tran 0.1n 5.1u 0 1n
+tran 0.1n 5.2u 0 1n
 rusage time
 
+* power-down, from the supplies and from the input's sense node
 let current = -(i(vsupply) + i(vreference))
 meas tran pd_current avg current from=250n to=390n
 let pd_current_ua = pd_current * 1e6
 print pd_current_ua
+meas tran input_p_average avg i(vinput_offset_p) from=250n to=390n
+meas tran input_n_average avg i(vinput_offset_n) from=250n to=390n
+let input_pd_current_ua = max(abs(input_p_average), abs(input_n_average)) * 1e6
+print input_pd_current_ua
 
 meas tran released when v(pd)=0.6 fall=1
 meas tran valid_at when v(data_valid)=0.6 rise=1
@@ -74,12 +39,32 @@ meas tran xq_max max xq from=$&valid_at to=$&window_end
 meas tran xq_min min xq from=$&valid_at to=$&window_end
 let xq_peak_v = max(abs(xq_max), abs(xq_min))
 print xq_peak_v
-* virtual-ground common mode against vdd/2, averaged over the window, so the
-* DAC's switching spikes do not count
-let vg_cm = (v(xdut.vg1p) + v(xdut.vg1n) - v(vdd)) / 2
-meas tran vg_cm_average avg vg_cm from=$&valid_at to=$&window_end
-let vg_cm_error_mv = abs(vg_cm_average) * 1e3
-print vg_cm_error_mv
 
-wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq
+* common modes over the window, averaged so that the switching spikes do not
+* count: the first virtual ground against the input's vdd/2, the second one
+* and both integrator outputs against vcm, and vcm against vdd/2
+let vg1_cm = (v(xdut.vg1p) + v(xdut.vg1n) - v(vdd)) / 2
+let vg2_cm = (v(xdut.vg2p) + v(xdut.vg2n)) / 2 - v(xdut.vcm)
+let x1_cm = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcm)
+let xq_cm = (v(xdut.xqp) + v(xdut.xqn)) / 2 - v(xdut.vcm)
+let vcm_offset = v(xdut.vcm) - v(vdd) / 2
+meas tran vg1_cm_average avg vg1_cm from=$&valid_at to=$&window_end
+meas tran vg2_cm_average avg vg2_cm from=$&valid_at to=$&window_end
+meas tran x1_cm_average avg x1_cm from=$&valid_at to=$&window_end
+meas tran xq_cm_average avg xq_cm from=$&valid_at to=$&window_end
+meas tran vcm_average avg vcm_offset from=$&valid_at to=$&window_end
+let vg_cm_error_mv = abs(vg1_cm_average) * 1e3
+let vg2_cm_error_mv = abs(vg2_cm_average) * 1e3
+let x1_cm_error_mv = abs(x1_cm_average) * 1e3
+let xq_cm_error_mv = abs(xq_cm_average) * 1e3
+let vcm_error_pct = abs(vcm_average) / (v(vdd)[0] / 2) * 100
+print vg_cm_error_mv vg2_cm_error_mv x1_cm_error_mv xq_cm_error_mv vcm_error_pct
+
+let clkq = v(xdut.clkq)
+let reset = v(xdut.reset)
+let sel0 = v(xdut.xdac.p0)
+let sel1 = v(xdut.xdac.p1)
+let sel2 = v(xdut.xdac.p2)
+let sel3 = v(xdut.xdac.p3)
+wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq clkq reset sel0 sel1 sel2 sel3
 .endc

@@ -1,7 +1,7 @@
 * Praxel clocking and logic output buffers, kit cells only
 
 .subckt clocking clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias lreset lrun lsel0 lsel1 lsel2 lsel3
++ lbias lreset_n lrun lsel0 lsel1 lsel2 lsel3
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd vss
 
 * clock input and power-down gate
@@ -41,8 +41,8 @@ xtrkbb trkbb trkb vdd vss sg13g2_inv_1
 * logic outputs to the analog blocks
 xbias bias_en lbias vdd vss sg13g2_buf_2
 xbiasb bias_enb lbias vdd vss sg13g2_inv_2
-xreset reset lreset vdd vss sg13g2_buf_2
-xresetb resetb lreset vdd vss sg13g2_inv_2
+xreset reset lreset_n vdd vss sg13g2_inv_2
+xresetb resetb lreset_n vdd vss sg13g2_buf_2
 xsel0 sel0 lsel0 vdd vss sg13g2_buf_1
 xsel1 sel1 lsel1 vdd vss sg13g2_buf_1
 xsel2 sel2 lsel2 vdd vss sg13g2_buf_1

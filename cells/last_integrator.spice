@@ -48,13 +48,17 @@ xrgn3 d3n3 rn vss rppd w=0.5u l=328.2u b=0
 * once the first op-amp runs. With its inputs free, the last op-amp sank to
 * vss in power-down or fell there while its bias came up, and with the reset
 * switches closed it stayed latched below the input pair's range. The short
-* between the two keeps x1's difference off the inputs.
+* between the two keeps x1's difference off the inputs. It opens in
+* power-down, since through R_in, both R1 and the reset switches it drew
+* 0.23 uA from the input's sense node while the modulator slept.
 xanchornp x1p reset vgp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xanchorpp x1p resetb vgp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xanchornn x1n reset vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xanchorpn x1n resetb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xshortn vgp reset vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xshortp vgp resetb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xshortn vgp reset shorted vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xshortp vgp resetb shorted vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawaken shorted bias_en vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xawakep shorted bias_enb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * reset switches
 * Small, because C_F is only 0.25 pF. L = 1 um keeps the overdrive at slow.

@@ -56,11 +56,28 @@ xtail tail nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 m={tail_units} ad=1.9p as=1.9p
 ctail tail vss 5f
 
 * first-stage loads
-* Each load is a fixed part from ib and 20 uA from the CMFB. The fixed part
-* stays below half the tail at every corner, so the CMFB can take up the
-* 5 to 15 % spread between the PMOS and NMOS mirrors.
-xloadp fp ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xloadn fn ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Each load is a fixed part and 20 uA from the CMFB. The fixed part mirrors
+* a tail unit through two copies of the input devices, so it follows the
+* tail's current at every corner and wherever the inputs sit. Taken from ib
+* instead, it left the PMOS/NMOS spread to the sense pairs, and the output
+* common mode sat 39 mV low at slow and 62 mV high at fast.
+* The keep sinks take 5 uA from each first-stage output, and the fixed part
+* carries that much more. With the inputs below the pair's range the tail and
+* the fixed part both stop, and the keep sinks pull the output stage on, so
+* an op-amp in reset cannot rest with its outputs and inputs near vss.
+xfixed fixed fixed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xfixedcopyp fixed inp fixedtail vss sg13_lv_nmos w={input_width/tail_units*(1+0.5/(tail_units-2))} l={input_length} ng=1
++ ad={input_width/tail_units*(1+0.5/(tail_units-2))*0.34u} as={input_width/tail_units*(1+0.5/(tail_units-2))*0.34u}
++ pd={2*input_width/tail_units*(1+0.5/(tail_units-2))+1.36u} ps={2*input_width/tail_units*(1+0.5/(tail_units-2))+1.36u}
+xfixedcopyn fixed inn fixedtail vss sg13_lv_nmos w={input_width/tail_units*(1+0.5/(tail_units-2))} l={input_length} ng=1
++ ad={input_width/tail_units*(1+0.5/(tail_units-2))*0.34u} as={input_width/tail_units*(1+0.5/(tail_units-2))*0.34u}
++ pd={2*input_width/tail_units*(1+0.5/(tail_units-2))+1.36u} ps={2*input_width/tail_units*(1+0.5/(tail_units-2))+1.36u}
+xfixedunit fixedtail nb s1 vss sg13_lv_nmos w={10u*(1+0.5/(tail_units-2))} l=1u ng=1
++ ad={10u*(1+0.5/(tail_units-2))*0.19u} as={10u*(1+0.5/(tail_units-2))*0.19u} pd={20u*(1+0.5/(tail_units-2))+0.76u} ps={20u*(1+0.5/(tail_units-2))+0.76u}
+xkeepp fp nb s1 vss sg13_lv_nmos w=3.8u l=1u ng=1 ad=1.29p as=1.29p pd=8.28u ps=8.28u
+xkeepn fn nb s1 vss sg13_lv_nmos w=3.8u l=1u ng=1 ad=1.29p as=1.29p pd=8.28u ps=8.28u
+xloadp fp fixed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xloadn fn fixed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcmfbp fp cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcmfbn fn cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 cfp fp vss 5f
@@ -93,11 +110,15 @@ xccn zn outn cap_cmim w={miller_side} l={miller_side}
 * Two pairs compare each output with vcm, so a differential swing cancels in
 * the summed sense current and no resistive sense loads the outputs.
 xsensep cm outp ta vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrefp vdd vcm ta vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrefp cmreference vcm ta vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsensen cm outn tb vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrefn vdd vcm tb vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrefn cmreference vcm tb vss sg13_lv_nmos w=8u l={sense_length} ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xtaila ta nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
 xtailb tb nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+* The reference side drains into a copy of the sense diode, so both sides of
+* each pair see the same drain voltage. Drained into vdd, it put the output
+* common mode 10 mV high.
+xcmreference cmreference cmreference vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcm cm cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 ccm cm vss 5f
 .ends opamp

@@ -3,27 +3,20 @@
 * The six blocks come from the configuration's library (cells/NAME.spice),
 * so they are not included here, to avoid a second copy of each.
 
-* The logic runs in Icarus through d_cosim. Its vectors are listed MSB first,
-* as praxel_cosim packs them. The input bridge has one threshold: with a band
-* between in_low and in_high it passes an unknown on every edge, and Verilog
-* counts 0 to x and x to 1 as two rising edges.
-.model praxel_digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/praxel_cosim.vvp"]
-.model praxel_to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model praxel_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+* The logic runs in Icarus through d_cosim (cells/logic.spice).
+.include logic.spice
 
 .subckt praxel vdd vss vinp vinn vref clk pd code2 code1 code0 data_valid
 
 xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias lreset lrun lsel0 lsel1 lsel2 lsel3
++ lbias lreset_n lrun lsel0 lsel1 lsel2 lsel3
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd vss clocking
 
 * logic
 * data_valid and code leave as the logic drives them, since the logic's own
 * output cells will drive the pins.
-ainputs [clkg pd t3 t2 t1 t0] [dclk dpd dt3 dt2 dt1 dt0] praxel_to_digital
-alogic [dclk dpd dt3 dt2 dt1 dt0] [dbias dreset drun dvalid dsel3 dsel2 dsel1 dsel0 dcode2 dcode1 dcode0] praxel_digital
-aoutputs [dbias dreset drun dvalid dsel3 dsel2 dsel1 dsel0 dcode2 dcode1 dcode0]
-+ [lbias lreset lrun data_valid lsel3 lsel2 lsel1 lsel0 code2 code1 code0] praxel_to_analog
+xlogic clkg pd t3 t2 t1 t0 lbias lreset_n lrun data_valid lsel3 lsel2 lsel1 lsel0 code2 code1 code0
++ praxel_logic_cosim
 
 * loop filter
 xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd vss first_integrator

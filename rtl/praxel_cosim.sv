@@ -11,7 +11,7 @@ module praxel_cosim (
       .pd(digital_in[4]),
       .thermometer(digital_in[3:0]),
       .bias_en(digital_out[10]),
-      .reset(digital_out[9]),
+      .reset_n(digital_out[9]),
       .run(digital_out[8]),
       .data_valid(digital_out[7]),
       .sel(digital_out[6:3]),

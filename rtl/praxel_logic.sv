@@ -3,19 +3,20 @@
 // Digital side of the Praxel modulator: wake-up sequencer, DWA element rotation
 // and output encoder. pd clears every register at once, and after it falls two
 // synchronizing flip-flops raise bias_en, the quantizer clock starts at cycle 8,
-// the integrators leave reset at cycle 10 and data_valid rises at cycle 20. The
-// thermometer code is captured on the falling edge, once the comparators have
-// settled, and the DWA pointer steps by its number of ones on the next rising edge.
+// the integrators leave reset at cycle 14 and data_valid rises at cycle 24. The
+// thermometer code is taken on the falling edge, once the comparators have
+// settled: the output code, the DWA selects and the pointer, which steps by the
+// number of ones, all change there.
 module praxel_logic #(
     parameter int RUN_CYCLE = 8,
-    parameter int RELEASE_CYCLE = 10,
-    parameter int VALID_CYCLE = 20
+    parameter int RELEASE_CYCLE = 14,
+    parameter int VALID_CYCLE = 24
 ) (
     input  logic       clk,
     input  logic       pd,
     input  logic [3:0] thermometer,
     output logic       bias_en,
-    output logic       reset,
+    output logic       reset_n,
     output logic       run,
     output logic       data_valid,
     output logic [3:0] sel,
@@ -26,17 +27,14 @@ module praxel_logic #(
   logic       quantizer_on;
   logic       converting;
   logic [4:0] cycle;
-  logic [3:0] captured;
   logic [1:0] pointer;
   logic [2:0] ones;
-  logic [2:0] captured_ones;
 
   function automatic logic [2:0] count_ones(input logic [3:0] bits);
     return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
   endfunction
 
   assign ones = count_ones(thermometer);
-  assign captured_ones = count_ones(captured);
 
   // wake-up sequence
   always_ff @(posedge clk or posedge pd) begin
@@ -44,7 +42,7 @@ module praxel_logic #(
       synchronizer <= 1'b0;
       bias_en <= 1'b0;
       cycle <= '0;
-      reset <= 1'b1;
+      reset_n <= 1'b0;
       quantizer_on <= 1'b0;
       converting <= 1'b0;
       data_valid <= 1'b0;
@@ -54,7 +52,7 @@ module praxel_logic #(
       if (bias_en && cycle != 5'(VALID_CYCLE)) cycle <= cycle + 5'd1;
       if (cycle == 5'(RUN_CYCLE - 3)) quantizer_on <= 1'b1;
       if (cycle == 5'(RELEASE_CYCLE - 3)) begin
-        reset <= 1'b0;
+        reset_n <= 1'b1;
         converting <= 1'b1;
       end
       if (cycle == 5'(VALID_CYCLE - 3)) data_valid <= 1'b1;
@@ -68,34 +66,26 @@ module praxel_logic #(
     else run <= quantizer_on;
   end
 
-  // capture between decisions
+  // Code, selects and pointer move together on the falling edge, when the
+  // thermometer code has been still since the comparators decided. Each
+  // select leaves a flip-flop and changes at most once a period, so it never
+  // glitches while the comparators resolve one after another. Elements
+  // pointer .. pointer + ones - 1 are selected, which keeps the selection
+  // contiguous even for a code with a bubble. Two of the four elements are
+  // on until the loop converts.
   always_ff @(negedge clk or posedge pd) begin
     if (pd) begin
-      captured <= '0;
       code <= '0;
+      sel <= 4'b0101;
+      pointer <= '0;
     end else begin
-      captured <= thermometer;
       code <= ones - 3'd2;
-    end
-  end
-
-  // DWA pointer
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) pointer <= '0;
-    else if (converting) pointer <= pointer + captured_ones[1:0];
-  end
-
-  // Elements pointer .. pointer + ones - 1 are selected. Counting from the
-  // pointer keeps the selection contiguous even for a code with a bubble.
-  // Two of the four elements are on until the loop converts.
-  always_comb begin
-    logic [1:0] offset;
-    sel = 4'b0101;
-    if (converting)
-      for (int element = 0; element < 4; element++) begin
-        offset = 2'(element) - pointer;
-        sel[element] = {1'b0, offset} < ones;
+      if (converting) begin
+        for (int element = 0; element < 4; element++)
+          sel[element] <= {1'b0, 2'(element) - pointer} < ones;
+        pointer <= pointer + ones[1:0];
       end
+    end
   end
 
 endmodule

@@ -9,7 +9,7 @@ module praxel_logic_tb;
   logic       clk = 1'b0;
   logic       pd = 1'b0;
   logic [3:0] thermometer = 4'b0000;
-  logic       bias_en, reset, run, data_valid;
+  logic       bias_en, reset_n, run, data_valid;
   logic [3:0] sel;
   logic [2:0] code;
 
@@ -26,6 +26,15 @@ module praxel_logic_tb;
   end
 
   always @(posedge clk) edges++;
+
+  // selects change only on the falling edge, once a period
+  realtime last_fall = 0;
+  always @(negedge clk) last_fall = $realtime;
+  always @(sel)
+    if (!pd && $realtime - last_fall > 1.0) begin
+      failures++;
+      $display("FAIL sel changed %0.3f ns after the falling edge at %0t", $realtime - last_fall, $time);
+    end
 
   function automatic logic [3:0] thermometer_of(input int value);
     return 4'((1 << (value + 2)) - 1);
@@ -45,7 +54,7 @@ module praxel_logic_tb;
   endtask
 
   task automatic count_unknown();
-    logic [10:0] outputs = {bias_en, reset, run, data_valid, sel, code};
+    logic [10:0] outputs = {bias_en, reset_n, run, data_valid, sel, code};
     for (int k = 0; k < 11; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) unknown_outputs++;
   endtask
 
@@ -59,9 +68,9 @@ module praxel_logic_tb;
       @(posedge clk);
       #1;
       check("bias_en", bias_en, edges >= 2);
-      check("reset", reset, edges < 10);
+      check("reset_n", reset_n, edges >= 14);
       check("run", run, edges >= 9);
-      check("data_valid", data_valid, edges >= 20);
+      check("data_valid", data_valid, edges >= 24);
       count_unknown();
       if (edges > 40) begin
         failures++;
@@ -69,7 +78,7 @@ module praxel_logic_tb;
         break;
       end
     end
-    check("wake edges", edges, 20);
+    check("wake edges", edges, 24);
   endtask
 
   int trace_file, value, pointer;
@@ -81,12 +90,12 @@ module praxel_logic_tb;
     #1 pd = 1'b1;
     #100;
     count_unknown();
-    check("pd outputs", {bias_en, reset, run, data_valid, code}, {1'b0, 1'b1, 1'b0, 1'b0, 3'b000});
+    check("pd outputs", {bias_en, reset_n, run, data_valid, code}, 9'b0);
     check("pd sel", sel, 4'b0101);
     clock_on = 1'b1;
     #200;
     count_unknown();
-    check("pd outputs, clocked", {bias_en, reset, run, data_valid}, {1'b0, 1'b1, 1'b0, 1'b0});
+    check("pd outputs, clocked", {bias_en, reset_n, run, data_valid}, 4'b0);
 
     wake();
 
@@ -105,9 +114,9 @@ module praxel_logic_tb;
         end
         @(posedge clk);
         #2 thermometer = thermometer_of(value);
-        #(PERIOD / 2 - 3) check($sformatf("trace sel, code %0d", value), sel, want_sel);
         @(negedge clk);
-        #(PERIOD / 2 - 1) check("trace code", code, value[2:0]);
+        #(PERIOD / 2 - 1) check($sformatf("trace sel, code %0d", value), sel, want_sel);
+        check("trace code", code, value[2:0]);
       end
       $fclose(trace_file);
     end
@@ -120,16 +129,16 @@ module praxel_logic_tb;
       value = $urandom_range(4, 0) - 2;
       @(posedge clk);
       #2 thermometer = thermometer_of(value);
-      #(PERIOD / 2 - 3) check($sformatf("random sel %0d", n), sel, model_sel(pointer, value));
-      pointer = (pointer + value + 2) % 4;
       @(negedge clk);
-      #(PERIOD / 2 - 1) check("random code", code, value[2:0]);
+      #(PERIOD / 2 - 1) check($sformatf("random sel %0d", n), sel, model_sel(pointer, value));
+      check("random code", code, value[2:0]);
+      pointer = (pointer + value + 2) % 4;
       if (n % 100 == 0) count_unknown();
     end
 
     // power-down mid-run clears everything at once
     #5 pd = 1'b1;
-    #1 check("pd again", {bias_en, reset, run, data_valid, code}, {1'b0, 1'b1, 1'b0, 1'b0, 3'b000});
+    #1 check("pd again", {bias_en, reset_n, run, data_valid, code}, 9'b0);
     count_unknown();
 
     $display("failures = %0d", failures);

@@ -1,0 +1,27 @@
+Praxel whole circuit, 0.7 V input above full scale for 2 us, then -0.3 V
+.param amplitude=0 frequency=250k phase=0 offset=0.7 step_at=3.15u step_offset=-0.3
+.param release=400n sleep=1 wake=2
+.include whole_circuit_environment.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The control lines cannot read .param: the step is at 3.15 us, about 2 us
+* after data_valid.
+tran 0.1n 5.65u 0 1n
+rusage time
+
+let xq = v(xdut.xqp) - v(xdut.xqn)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+meas tran x1_peak_v max x1 from=1.1u to=3.15u
+meas tran xq_overload_peak_v max xq from=1.1u to=3.15u
+let clkq = v(xdut.clkq)
+let reset = v(xdut.reset)
+let sel0 = v(xdut.xdac.p0)
+let sel1 = v(xdut.xdac.p1)
+let sel2 = v(xdut.xdac.p2)
+let sel3 = v(xdut.xdac.p3)
+wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq clkq reset sel0 sel1 sel2 sel3
+.endc

@@ -6,7 +6,7 @@ The first integrator integrated the difference, X_Q fell to -1 V near 4 us
 and the code stayed at -2, so the 128-cycle average is 10.9 % off. The same
 bench passes at tt and slow, and dc_positive passes at every corner.
 
-The quantizer bench also fails at fast, where one threshold lies outside its
-search window, and the DAC retiming runs on latches whose timing margin is
-smallest at fast. Which of the two gives a DAC1 output that does not follow
-the code is not found yet. The row stays open in signoff/pending.
+The cause was neither the quantizer nor the retiming latches. One DAC select
+stayed on while the code was -2: d_cosim dropped the select's change when two
+thermometer bits reached it within one analog step. The mechanism and the fix
+(selects registered on the falling edge) are in logic-cosim-lost-select.md.

@@ -1,0 +1,21 @@
+# Power-down current measured before power-down had settled
+
+dc_positive printed a power-down current of -0.36 uA at tt and -0.21 uA at
+slow: current flowed back into vdd. With the input sources' own current
+printed, the inputs supplied 4.3 and 2.3 uA into vinp and vinn over the same
+250 to 390 ns window, falling all the while.
+
+The operating point was not the power-down state. d_cosim starts every output
+at 0, so at the operating point the logic said "out of reset". At the first
+time step the logic's reset rose, the reset and anchor switches closed, and
+x1, both virtual grounds, X_Q and the 8 pF of tracking banks charged from the
+input through R_in, with a time constant of some 200 ns. The figure was that
+charging current, not a leak.
+
+The logic now drives reset_n, so every one of its outputs is low in
+power-down and the operating point is the power-down state. A second path
+remained once settled: the switch that shorts the last op-amp's inputs in
+reset joined the two sides, so the 0.3 V input drove 0.23 uA through R_in, R1
+and the reset switches. That short now also needs bias_en. In the dc_positive
+run at tt after both changes (signoff sim, schematic) the supply current in
+power-down was 1.13 uA and the input's sense node gave 0.01 uA.

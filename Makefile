@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl logic-bench sine test unit signoff loop crossings duty-corners
+.PHONY: all deps rtl logic-bench sine test unit signoff loop crossings duty-corners long-sine
 
 all: rtl
 
@@ -61,3 +61,9 @@ signoff: rtl
 test: unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# 2048 cycles of a sine at typical, some 100 CPU-minutes
+long-sine: rtl
+	rm -rf $(BUILD)/long_sine
+	signoff sim crossings/outside_ci.toml long_sine --corner tt --samples 0 --out $(BUILD)/long_sine/long_sine-tt; true
+	python3 scripts/collect_runs.py doc/long_sine.md "Long sine record at typical" "make long-sine" $(BUILD)/long_sine/*

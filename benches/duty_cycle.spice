@@ -13,7 +13,6 @@ set wr_vecnames
 tran 0.1n 7.45u 0 1n
 rusage time
 
-meas tran slept when v(pd)=0.6 rise=2
 meas tran released when v(pd)=0.6 fall=2
 meas tran valid_at when v(data_valid)=0.6 rise=2
 let wake_ns = (valid_at - released) * 1e9

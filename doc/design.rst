@@ -64,11 +64,11 @@ Timing
 Time              Event
 ================= ============================================================
 rising edge t_n   comparators decide, bank A holds X_Q[n] and drives G1,
-                  DAC2b takes -sel[n-1], the DWA pointer adds the ones of
-                  t[n-1] (captured at the falling edge before)
-t_n + 2 ns        t[n] settled, DAC3 switches, sel[n] settles
-t_n + Ts/2        retiming flip-flops take sel[n], DAC1 and DAC2a switch,
-                  the logic captures t[n], bank B starts to track X_Q
+                  DAC2b takes -sel[n-1]
+t_n + 2 ns        t[n] settled, DAC3 switches
+t_n + Ts/2        the logic takes t[n]: the code, sel[n] and the DWA pointer
+                  change together, sel[n] passes the open retiming latch and
+                  DAC1 and DAC2a switch; bank B starts to track X_Q
 ================= ============================================================
 
 The banks swap every cycle. A bank tracks from the falling edge until the next
@@ -76,16 +76,36 @@ rising edge, drives G1 for one period, then idles for half a period. Until
 ``run`` rises both banks track X_Q and neither drives, so no bank reaches X_Q
 holding a stale voltage when the loop starts.
 
+The selects leave flip-flops in the logic, so each changes at most once a
+period and never follows the comparators as they resolve one after another.
+DAC1 therefore switches a flip-flop delay (about 100 ps) after the falling
+edge. The retiming latches stay, because their second half is the rising-edge
+flip-flop that gives DAC2b its delayed select.
+
 Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
-after two synchronizing flip-flops, ``reset`` falls at cycle 10, and ``data_valid`` rises at cycle 20 (625 ns). The quantizer clock starts
-at cycle 8, so the first code is valid when the integrators leave reset.
+after two synchronizing flip-flops, ``reset_n`` rises at cycle 14, and
+``data_valid`` rises at cycle 24 (741 ns after ``pd`` falls). The quantizer
+clock starts at cycle 8, so the first code is valid when the integrators leave
+reset, and the bias lines and the ladder have 12 cycles (375 ns) from
+``bias_en`` to settle. Every logic output is low in power-down, so ``reset_n``
+is active low.
 
 In power-down every signal node of the integrators rests at the input level:
 the first integrator's through R_in and its reset switches, and the last
 integrator's through a switch from x1 to its virtual grounds that is closed
 while ``bias_en`` is low. The op-amps' NMOS bias lines are held at vss. Both
 conditions keep the input pairs inside their range while the op-amps wake with
-the reset switches closed, which is where they otherwise latch.
+the reset switches closed, which is where they otherwise latch. The switch
+that shorts the last op-amp's inputs in reset also needs ``bias_en``, so that
+no current flows from one input to the other while the modulator sleeps.
+
+Each op-amp's first-stage load is a fixed part and 20 uA from the CMFB. The
+fixed part mirrors one tail unit through two copies of the input devices, one
+on each input, so it carries the tail's own current at every corner and
+wherever the inputs sit: the CMFB then corrects only mismatch, and the output
+common mode stays within 10 mV of ``vcm``. A keep sink of about 5 uA on each
+first-stage output, which the fixed part also carries, pulls the output stage
+on if the inputs fall below the pair's range, which breaks the latch.
 
 Cell ports
 ----------
@@ -133,7 +153,12 @@ ibq vcm bias_en bias_enb vdd vss``. ``sel`` is retimed on the falling edge of
 ``ibo1`` and ``ibo2`` sink 10 uA, ``ibq`` sinks I_ref.
 
 ``clocking``: ``clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-lbias lreset lrun lsel0 lsel1 lsel2 lsel3 bias_en bias_enb reset resetb sel0
+lbias lreset_n lrun lsel0 lsel1 lsel2 lsel3 bias_en bias_enb reset resetb sel0
 sel1 sel2 sel3 vdd vss``, kit cells only. The ``l`` inputs come from the logic
-and leave buffered. ``clkq`` is the gated clock ANDed with ``run``, delayed so
+and leave buffered (``reset`` inverted from ``lreset_n``). ``clkq`` is the gated clock ANDed with ``run``, delayed so
 that the comparators decide after the track switches have let go of X_Q.
+
+``praxel_logic_cosim`` (``cells/logic.spice``): ``clk pd t3 t2 t1 t0 bias_en
+reset_n run data_valid sel3 sel2 sel1 sel0 code2 code1 code0``. The logic of
+``rtl/praxel_logic.sv`` in Icarus through d_cosim, with its input and output
+bridges. It is not a listed cell, since it holds no transistors.

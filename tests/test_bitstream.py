@@ -54,8 +54,8 @@ def write_table(path, codes, valid_cycle=20, before=-2, points_per_cycle=8, vali
     return path
 
 
-def figures(capsys, *arguments):
-    assert bitstream.main(list(arguments)) == 0
+def figures(capsys, *arguments, module=bitstream):
+    assert module.main(list(arguments)) == 0
     found = {}
     for line in capsys.readouterr().out.split("\n"):
         if " = " in line:

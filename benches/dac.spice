@@ -1,4 +1,4 @@
-feedback_dac: DAC1 full scale, DAC2 pulse, retiming and supply current
+feedback_dac with its reference: DAC1 full scale and elements, DAC2 pulse and common mode
 
 .param per=31.25n
 .param half={per/2}
@@ -16,14 +16,25 @@ Renb enb bias_enb 50
 Vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n {half-0.1n} {per})
 Rclk clk clkg 50
 
-* selects move 2 ns after the rising edge: cycles 12-15 at 1111, 16-19 at 0000, 20-23 at 1100
-Vs01 s01 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0
-+ {20*per+2n} 0 {20*per+2.1n} {vdd})
-Vs23 s23 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0)
-Rs0 s01 sel0 50
-Rs1 s01 sel1 50
-Rs2 s23 sel2 50
-Rs3 s23 sel3 50
+* Selects move 2 ns after a rising edge. Cycles 12-15 at 1111, 16-19 at 0000,
+* 20-23 at 1100, then one element alone for two cycles each: 24 sel0, 26 sel1,
+* 28 sel2, 30 sel3.
+Vs0 s0 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0
++ {20*per+2n} 0 {20*per+2.1n} {vdd} {26*per+2n} {vdd} {26*per+2.1n} 0)
+Vs1 s1 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0
++ {20*per+2n} 0 {20*per+2.1n} {vdd} {24*per+2n} {vdd} {24*per+2.1n} 0
++ {26*per+2n} 0 {26*per+2.1n} {vdd} {28*per+2n} {vdd} {28*per+2.1n} 0)
+Vs2 s2 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0
++ {28*per+2n} 0 {28*per+2.1n} {vdd} {30*per+2n} {vdd} {30*per+2.1n} 0)
+Vs3 s3 0 pwl(0 0 {12*per+2n} 0 {12*per+2.1n} {vdd} {16*per+2n} {vdd} {16*per+2.1n} 0
++ {30*per+2n} 0 {30*per+2.1n} {vdd})
+Rs0 s0 sel0 50
+Rs1 s1 sel1 50
+Rs2 s2 sel2 50
+Rs3 s3 sel3 50
+
+Xref vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
+Xdut clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
 
 * virtual grounds held at vdd/2 through 1 kOhm, current sensed into each output
 Vvg vg 0 {vdd/2}
@@ -40,16 +51,18 @@ Cl1n l1n 0 0.5p
 Cl2p l2p 0 0.2p
 Cl2n l2n 0 0.2p
 
-* far-end PMOS diodes of the bias outputs, on their own supply
+* bias loads as in the loop, on their own supply
 Vddl vddl 0 {vdd}
-Vq vddl q 0
-Vo1 vddl o1 0
-XMl1 ibo1 ibo1 o1 o1 sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMl2 ibo2 ibo2 vddl vddl sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMl3 ibq ibq q q sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Cvcm vcm 0 0.2p
-
-Xdut vref clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 feedback_dac
+XMo1 ibo1 ibo1 vddl vddl sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMu1 ibo1 bias_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMg1 vddl ibo1 vddl vddl sg13_lv_pmos w=8u l=0.5u ng=1 m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMo2 ibo2 ibo2 vddl vddl sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMu2 ibo2 bias_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMg2 vddl ibo2 vddl vddl sg13_lv_pmos w=8u l=0.5u ng=1 m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMoq ibq ibq vddl vddl sg13_lv_pmos w=6u l=1u ng=3 ad=0.76p as=1.52p pd=5.52u ps=11.0u
+XMuq ibq bias_en vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMgq vddl ibq vddl vddl sg13_lv_pmos w=54u l=1u ng=27 ad=10.2p as=10.8p pd=62u ps=66u
+XCvcm vcm 0 cap_cmim w=73u l=73u
 
 * replica of R_ref at vref, so i(Vcheck) is the ideal full scale per side
 Echeck check 0 vref 0 1
@@ -59,12 +72,14 @@ XRcheck checkr 0 0 rppd w=2u l=154.5u b=0
 .control
 * cycle k starts at k*31.25 ns
 set num_threads=1
-tran 0.1n 750n
+save i(V1p) i(V1n) i(V2p) i(V2n) i(Vcheck) i(Vdd) vdd
+tran 0.1n 1000n
 
 * current out of the DAC into each virtual ground
 let o1p = i(V1p)
 let o1n = i(V1n)
 let o2p = i(V2p)
+let o2n = i(V2n)
 let ideal = i(Vcheck)
 
 * DAC1 at +2, -2 and 0, two full periods each
@@ -84,6 +99,38 @@ echo "i1_fs_ua = $&i1fs"
 echo "i1_gain_err_pct = $&i1err"
 echo "i1_cm_ua = $&i1cm"
 echo "i1_zero_ua = $&i1zero"
+
+* DAC1 elements, each alone against code -2 over one period
+let d1 = o1n - o1p
+meas tran dall avg d1 from=562.5n to=593.75n
+meas tran d0 avg d1 from=781.25n to=812.5n
+meas tran d1u avg d1 from=843.75n to=875n
+meas tran d2 avg d1 from=906.25n to=937.5n
+meas tran d3 avg d1 from=968.75n to=1000n
+let u0 = (d0 - dall)/4*1e6
+let u1 = (d1u - dall)/4*1e6
+let u2 = (d2 - dall)/4*1e6
+let u3 = (d3 - dall)/4*1e6
+let umean = (u0 + u1 + u2 + u3)/4
+let e0 = (u0/umean - 1)*100
+let e1 = (u1/umean - 1)*100
+let e2 = (u2/umean - 1)*100
+let e3 = (u3/umean - 1)*100
+let worst = e0
+if abs(e1) > abs(worst)
+  let worst = e1
+end
+if abs(e2) > abs(worst)
+  let worst = e2
+end
+if abs(e3) > abs(worst)
+  let worst = e3
+end
+echo "dac1_unit0_ua = $&u0"
+echo "dac1_unit1_ua = $&u1"
+echo "dac1_unit2_ua = $&u2"
+echo "dac1_unit3_ua = $&u3"
+echo "dac1_unit_error_pct = $&worst"
 
 * DAC1 switches on the falling edge of cycle 12
 meas tran t1 when o1p=0 cross=1 td=375n
@@ -114,18 +161,38 @@ let width = (t2f - t2r)*1e9
 echo "dac2_start_ns = $&start"
 echo "dac2_width_ns = $&width"
 
-* supply current with the clock running at code 0, and in power-down
+* DAC2 element against DAC1 element, from the flat part of the pulse,
+* where all eight DAC2 units source into i2p and sink from i2n
+let d2p = o2p - o2n
+meas tran pulse avg d2p from=394n to=405n
+let i2ratio = pulse/16/(fs/4)
+echo "i2_ratio = $&i2ratio"
+
+* DAC2 common-mode current into the last integrator's inputs, worst code
+let c2 = (o2p + o2n)/2
+meas tran c2plus avg c2 from=437.5n to=468.75n
+meas tran c2minus avg c2 from=562.5n to=593.75n
+meas tran c2zero avg c2 from=687.5n to=718.75n
+meas tran c2pulse avg c2 from=394n to=405n
+let cm2 = c2plus
+if abs(c2minus) > abs(cm2)
+  let cm2 = c2minus
+end
+if abs(c2zero) > abs(cm2)
+  let cm2 = c2zero
+end
+if abs(c2pulse) > abs(cm2)
+  let cm2 = c2pulse
+end
+let cm2n = cm2*1e9
+echo "dac2_cm_na = $&cm2n"
+
+* supply current of both cells with the clock running at code 0, and in power-down
 meas tran idd avg i(Vdd) from=656.25n to=718.75n
 meas tran iddpd avg i(Vdd) from=2n to=9n
-meas tran iq avg i(Vq) from=656.25n to=718.75n
-meas tran io1 avg i(Vo1) from=656.25n to=718.75n
 let iddu = -idd*1e6
 let iddpdu = -iddpd*1e6
-let iqu = iq*1e6
-let io1u = io1*1e6
 echo "idd_ua = $&iddu"
 echo "idd_pd_ua = $&iddpdu"
-echo "ibq_ua = $&iqu"
-echo "ibo1_ua = $&io1u"
 .endc
 .end

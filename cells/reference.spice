@@ -65,12 +65,12 @@ XMboosta vbp fa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 XMboostb md fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * cascode gate, a cascode's own VGS plus the sinks' headroom
-* The headroom is a copy of the DAC source current in an rppd, so it is about
-* 0.19 V at every corner and the boost devices stay off at the fast corner.
-* A trickle from biasp starts the branch while vbp is still parked.
+* Most of the headroom current is a copy of the DAC source, so the drop across
+* the rppd stays near 0.2 V at every corner and the boost devices stay off at
+* the fast corner. The part from biasp starts the branch while vbp is parked.
 XMvp vcasn vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMvt vcasn biasp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRvc vcasn nvc vss rppd w=0.5u l=100u b=0
+XMvt vcasn biasp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRvc vcasn nvc vss rppd w=0.5u l=70u b=0
 XMvd nvc nvc sf vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Cvcasn vcasn vss 10f
 

@@ -210,9 +210,10 @@ let settlen2 = (tn2 - 100.1e-9)*1e9
 echo "settle_vbp2_1pct_ns = $&settlep2"
 echo "settle_vbn2_1pct_ns = $&settlen2"
 
-* start-up of each loop to 1 %, against its own target
+* start-up of each loop to 1 %, the reference against vref, the others
+* against their own final value
 let eref = abs(v(xref.x) - v(vref))/v(vref)
-let esink = abs(v(xref.d) - v(vcm))/v(vcm)
+let esink = abs(v(vbn) - vbnf)/vbnf
 let ebp = abs(v(xref.biasp) - bpf)/(v(vdd) - bpf)
 let ebn = abs(v(xref.biasn) - bnf)/bnf
 meas tran tsr when eref=1e-2 cross=last
@@ -226,12 +227,12 @@ if tsbn > tsbp
   let startbias = (tsbn - 100.1e-9)*1e9
 end
 let finalref = abs(v(xref.x)[length(time)-1]/v(vref)[length(time)-1] - 1)*100
-let finalsink = abs(v(xref.d)[length(time)-1]/vcmf - 1)*100
+let finalsink = (v(xref.d)[length(time)-1] - vcmf)*1e3
 echo "start_reference_ns = $&startref"
 echo "start_sink_ns = $&startsink"
 echo "start_bias_ns = $&startbias"
 echo "start_reference_final_pct = $&finalref"
-echo "start_sink_final_pct = $&finalsink"
+echo "sink_offset_mv = $&finalsink"
 
 * vcm while the banks' X_Q side comes up, from its first arrival within 3 %
 let vcmlow = vcmf*0.97

@@ -15,8 +15,8 @@ Cxb xb vss 3f
 
 * Push-pull unit, sel high sources into pos and sinks from neg
 .subckt dac1_unit pos neg sel selb vbp vbn vdd vss
-* 3.75 uA at about 0.35 V overdrive, for noise and 0.36 % matching with the sink
-XMsrc src vbp vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 3.75 uA at about 0.35 V overdrive, for noise and 0.36 % matching
+XMsrc src vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * saturated when on, so the switch also cascodes the source
 XMsp pos selb src vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsn neg sel src vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -68,14 +68,14 @@ XMboostb md fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * Most of the headroom current is a copy of the DAC source, so the drop across
 * the rppd stays near 0.2 V at every corner and the boost devices stay off at
 * the fast corner. The part from biasp starts the branch while vbp is parked.
-XMvp vcasn vbp vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMvp vcasn vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMvt vcasn biasp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRvc vcasn nvc vss rppd w=0.5u l=70u b=0
 XMvd nvc nvc sf vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Cvcasn vcasn vss 10f
 
 * sets the loop's dominant pole below the pole at x (R_ref and the pair's input capacitance)
-XCvbp vbp vdd cap_cmim w=48u l=48u
+XCvbp vbp vdd cap_cmim w=52u l=52u
 * sense line into the amplifier, also the loop-break point of the testbench
 Rsense x xs 20
 XMpark_p vbp bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -86,14 +86,14 @@ Cmd md vdd 10f
 
 * reference branch, I_ref = vref/R_ref, R_ref the same rppd unit as R_in
 * R_top lifts the drain of the reference source to 2 vref, close to the DAC outputs at vcm
-XMpr yd vbp vdd vdd sg13_lv_pmos w=3u l=6u ng=1 m=4 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMpr yd vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMprs y bias_enb yd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRtop y x vss rppd w=2u l=154.5u b=0
 XRref x vss vss rppd w=2u l=154.5u b=0
 Cx x vss 5f
 
 * sink reference, drain held at vcm
-XMpc dd vbp vdd vdd sg13_lv_pmos w=3u l=6u ng=1 m=4 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMpc dd vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMpcs d bias_enb dd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMncs d bias_en nd vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnr nd vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 m=4 ad=1.02p as=1.02p pd=6.68u ps=6.68u

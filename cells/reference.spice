@@ -48,7 +48,7 @@ XMpb vbp vcasp pb vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XMma pa md vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMmb pb md vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* top cascode gate, the same scheme with a copy of the DAC sink current
+* top cascode gate, a diode under an rppd fed by a copy of the DAC sink current
 XRcp vdd pcs vss rppd w=0.5u l=130u b=0
 XMcpd vcasp vcasp pcs vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMcps vcasp vbn sf vss sg13_lv_nmos w=3u l=12u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -28,8 +28,9 @@ xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm bias_en bias
 xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql
 + rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd vss enhancement_sampler
 
-* reference and DACs
-xdac vref clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n ibo1 ibo2 ibq vcm bias_en bias_enb vdd vss feedback_dac
+* reference, bias and DACs
+xref vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd vss reference
+xdac clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd vss feedback_dac
 
 * wires between blocks
 cx1p x1p vss 10f
@@ -37,6 +38,8 @@ cx1n x1n vss 10f
 cxqp xqp vss 15f
 cxqn xqn vss 15f
 cvcm vcm vss 20f
+cvbp vbp vdd 20f
+cvbn vbn vss 20f
 crp rp vss 5f
 crn rn vss 5f
 cgp gp vss 5f

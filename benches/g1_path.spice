@@ -11,7 +11,7 @@ vclock clocksource 0 pulse(0 {vdd} 0 {edge} {edge} {ts/2-edge} {ts})
 rclock clocksource clk 50
 vpowerdown pd 0 0
 vbias lbias 0 pwl(0 0 5n 0 {5n+edge} {vdd})
-vreset lreset 0 pwl(0 {vdd} {8*ts+2n} {vdd} {8*ts+2n+edge} 0)
+vreset lreset 0 pwl(0 {vdd} {7*ts+2n} {vdd} {7*ts+2n+edge} 0)
 vrun lrun 0 {vdd}
 vselhigh lsel_high 0 {vdd}
 vsellow lsel_low 0 0
@@ -40,10 +40,10 @@ cheldp xheldp 0 0.3p
 cheldn xheldn 0 0.3p
 
 * Thermometer code from the SR latches, 2 ns after the rising edge. The
-* code is 0 (two ones), +1 from cycle 14, -1 from cycle 21 and 0 from cycle 28.
-.param up={14*ts+settle}
-.param down={21*ts+settle}
-.param back={28*ts+settle}
+* code is 0 (two ones), +1 from cycle 12, -1 from cycle 17 and 0 from cycle 22.
+.param up={12*ts+settle}
+.param down={17*ts+settle}
+.param back={22*ts+settle}
 vcode1 code1 0 pwl(0 {vdd} {down} {vdd} {down+edge} 0 {back} 0 {back+edge} {vdd})
 vcode2 code2 0 pwl(0 0 {up} 0 {up+edge} {vdd} {down} {vdd} {down+edge} 0)
 vcodeb1 codeb1 0 pwl(0 0 {down} 0 {down+edge} {vdd} {back} {vdd} {back+edge} 0)
@@ -73,20 +73,21 @@ rtrackn xqn trackn 1k
 ctrackp trackp vcm 2p
 ctrackn trackn vcm 2p
 
-.save v(xqp) v(xqn) v(rp) v(rn) v(gp) v(gn) v(vqh) v(vql) v(drva) v(drvb) v(trka) v(trkb) v(clkg)
+.save v(xqp) v(xqn) v(rp) v(rn) v(gp) v(gn) v(d3p0) v(d3p1) v(d3p2) v(d3p3) v(d3n0) v(d3n1) v(d3n2) v(d3n3)
 
 .control
 set num_threads=1
-tran 50p 1100n 0 0.2n
+tran 50p 850n 0 0.2n
 rusage totcpu
 let xq = v(xqp) - v(xqn)
 let rpn = v(rp) - v(rn)
-let rails = v(vqh) - v(vql)
+let gpn = v(gp) - v(gn)
+let level = (v(d3p0) + v(d3p1) + v(d3p2) + v(d3p3) - v(d3n0) - v(d3n1) - v(d3n2) - v(d3n3)) / 4
 
 * X_Q at each rising edge
-let xq_edge = vector(36) * 0
-let cycle = 10
-while cycle < 36
+let xq_edge = vector(28) * 0
+let cycle = 9
+while cycle < 28
   let instant = cycle * 31.25e-9
   meas tran sample find xq at=$&instant
   let xq_edge[cycle] = sample
@@ -95,29 +96,32 @@ end
 
 * The op-amp's offset drives a current through R1, so X_Q drifts at a
 * constant rate. It is taken from the three periods before the first step.
-let drift = (xq_edge[14] - xq_edge[11]) / 3
+let drift = (xq_edge[12] - xq_edge[9]) / 3
 
-* response per period to each step of the level, in units of the step
+* response per period to each step of the DAC3 level, in units of the step
 let steps = vector(3) * 0
-let steps[0] = 14
-let steps[1] = 21
-let steps[2] = 28
+let steps[0] = 12
+let steps[1] = 17
+let steps[2] = 22
 let codes = vector(4) * 0
 let codes[1] = 1
 let codes[2] = -1
-let span = 7
-let response = vector(7) * 0
+let span = 5
+let response = vector(5) * 0
 let gain_sum = 0
 let first_sum = 0
 let cross = 0
 let square = 0
 let settled_worst = 1
+let network_sum = 0
 let index = 0
 while index < 3
   let start = steps[index]
-  let instant = start * 31.25e-9 + 1e-9
-  meas tran span_volts find rails at=$&instant
-  let change = span_volts / 2 * (codes[index+1] - codes[index])
+  let before = start * 31.25e-9 + 1e-9
+  let after = (start + 1) * 31.25e-9
+  meas tran level_before find level at=$&before
+  meas tran level_after find level at=$&after
+  let change = level_after - level_before
   let m = 0
   while m < span
     let response[m] = -(xq_edge[start+m+1] - xq_edge[start+m] - drift) / change
@@ -126,6 +130,13 @@ while index < 3
   print response
   let gain_sum = gain_sum + mean(response) * span
   let first_sum = first_sum + response[0]
+
+* share of the network alone: the change of gp - gn over the same periods
+  let begin = start * 31.25e-9
+  let finish = (start + span) * 31.25e-9
+  meas tran state_begin find gpn at=$&begin
+  meas tran state_end find gpn at=$&finish
+  let network_sum = network_sum + (state_end - state_begin) / change
   let m = 0
   while m < 4
     let cross = cross + response[m] * response[m+1]
@@ -138,7 +149,7 @@ while index < 3
   let finish = (start + 1) * 31.25e-9
   meas tran rp_begin find rpn at=$&begin
   meas tran rp_end find rpn at=$&finish
-  let target = span_volts / 2 * codes[index+1]
+  let target = level_after
   let settled = (rp_end - rp_begin) / (target - rp_begin)
   if settled < settled_worst
     let settled_worst = settled
@@ -148,12 +159,14 @@ end
 let g1_gain = gain_sum / 3
 let g1_first = first_sum / 3
 let g1_pole = cross / square
+let g1_network = network_sum / 3
 let rp_settled = settled_worst
 let drift_mv = drift * 1000
 echo "g1_gain = $&g1_gain"
 echo "g1_pole = $&g1_pole"
 echo "g1_first = $&g1_first"
 echo "rp_settled = $&rp_settled"
+echo "g1_network = $&g1_network"
 echo "drift_mv = $&drift_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-enhancement sampler testbench: track switch, kick on X_Q and hold error
+enhancement sampler testbench: track switch, kick on X_Q, hold error and DAC3 rail current
 
 .param ts=31.25n
 .param edge=0.1n
@@ -31,28 +31,29 @@ Rxqn xqnsource xqn 1k
 Cxqp xqp 0 0.3p
 Cxqn xqn 0 0.3p
 
-* thermometer code from the quantizer, two levels up
-Vt0 t0 0 {vdd}
-Vt1 t1 0 {vdd}
-Vt2 t2 0 {vdd}
-Vt3 t3 0 0
-Vtb0 tb0 0 0
-Vtb1 tb1 0 0
-Vtb2 tb2 0 0
-Vtb3 tb3 0 {vdd}
+* thermometer code from the quantizer, +1 in the transient
+Vcode code 0 1
+Bt0 t0 0 v = v(code) > -1.5 ? {vdd} : 0
+Bt1 t1 0 v = v(code) > -0.5 ? {vdd} : 0
+Bt2 t2 0 v = v(code) > 0.5 ? {vdd} : 0
+Bt3 t3 0 v = v(code) > 1.5 ? {vdd} : 0
+Btb0 tb0 0 v = v(code) > -1.5 ? 0 : {vdd}
+Btb1 tb1 0 v = v(code) > -0.5 ? 0 : {vdd}
+Btb2 tb2 0 v = v(code) > 0.5 ? 0 : {vdd}
+Btb3 tb3 0 v = v(code) > 1.5 ? 0 : {vdd}
 
 Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
 
 * G1 network: one R_g unit from each DAC3 output, C_g into the last integrator's virtual ground
-XRgp0 d3p0 rp 0 rppd w=0.5u l=320u b=0
-XRgp1 d3p1 rp 0 rppd w=0.5u l=320u b=0
-XRgp2 d3p2 rp 0 rppd w=0.5u l=320u b=0
-XRgp3 d3p3 rp 0 rppd w=0.5u l=320u b=0
-XRgn0 d3n0 rn 0 rppd w=0.5u l=320u b=0
-XRgn1 d3n1 rn 0 rppd w=0.5u l=320u b=0
-XRgn2 d3n2 rn 0 rppd w=0.5u l=320u b=0
-XRgn3 d3n3 rn 0 rppd w=0.5u l=320u b=0
+XRgp0 d3p0 rp 0 rppd w=0.5u l=123u b=0
+XRgp1 d3p1 rp 0 rppd w=0.5u l=123u b=0
+XRgp2 d3p2 rp 0 rppd w=0.5u l=123u b=0
+XRgp3 d3p3 rp 0 rppd w=0.5u l=123u b=0
+XRgn0 d3n0 rn 0 rppd w=0.5u l=123u b=0
+XRgn1 d3n1 rn 0 rppd w=0.5u l=123u b=0
+XRgn2 d3n2 rn 0 rppd w=0.5u l=123u b=0
+XRgn3 d3n3 rn 0 rppd w=0.5u l=123u b=0
 XCgp gp virtualground cap_cmim w=12.9u l=12.9u
 XCgn gn virtualground cap_cmim w=12.9u l=12.9u
 Vvirtual virtualground 0 {vdd/2}
@@ -75,7 +76,14 @@ let resistance = 2 * abs(v(xstatic) - v(xstatic.xbankap.top)) / abs(i(Voffset))
 let switch_kohm = vecmax(resistance) / 1000
 echo "switch_kohm = $&switch_kohm"
 
-save v(xqp) v(xqn) v(xdiff) v(xdut.xbankap.top) v(xdut.xbankap.bottom) v(xdut.xbankan.top) v(xdut.xbankan.bottom) v(xdut.xbankbp.top) v(xdut.xbankbp.bottom) v(xdut.xbankbn.top) v(xdut.xbankbn.bottom)
+* DAC3 current from vqh to vql at each code, through the R_g units
+dc Vcode -2 2 1
+let rail = -i(Vhigh) * 1e6
+let dac3_rail_ua = vecmax(abs(rail))
+print rail
+echo "dac3_rail_ua = $&dac3_rail_ua"
+
+save v(xqp) v(xqn) v(xdiff) v(xdut.xbankap.top) v(xdut.bottomap) v(xdut.xbankan.top) v(xdut.bottoman) v(xdut.xbankbp.top) v(xdut.bottombp) v(xdut.xbankbn.top) v(xdut.bottombn)
 tran 0.02n 625n 0 0.1n
 rusage totcpu
 
@@ -96,8 +104,8 @@ let kick_mv = 1000 * worst
 echo "kick_mv = $&kick_mv"
 
 * hold error, bank A at even edges and bank B at odd ones, just after the track gate opens
-let helda = v(xdut.xbankap.top) - v(xdut.xbankap.bottom) - v(xdut.xbankan.top) + v(xdut.xbankan.bottom)
-let heldb = v(xdut.xbankbp.top) - v(xdut.xbankbp.bottom) - v(xdut.xbankbn.top) + v(xdut.xbankbn.bottom)
+let helda = v(xdut.xbankap.top) - v(xdut.bottomap) - v(xdut.xbankan.top) + v(xdut.bottoman)
+let heldb = v(xdut.xbankbp.top) - v(xdut.bottombp) - v(xdut.xbankbn.top) + v(xdut.bottombn)
 let worst = 0
 let cycle = 4
 while cycle < 20

@@ -32,15 +32,17 @@ xcgn1 gn vgn cap_cmim w=7.4u l=7.4u
 xcgn2 gn vgn cap_cmim w=7.4u l=7.4u
 xcgn3 gn vgn cap_cmim w=7.4u l=7.4u
 
-* R_g, 166.8 kOhm a unit
-xrgp0 d3p0 rp vss rppd w=0.5u l=328.2u b=0
-xrgp1 d3p1 rp vss rppd w=0.5u l=328.2u b=0
-xrgp2 d3p2 rp vss rppd w=0.5u l=328.2u b=0
-xrgp3 d3p3 rp vss rppd w=0.5u l=328.2u b=0
-xrgn0 d3n0 rn vss rppd w=0.5u l=328.2u b=0
-xrgn1 d3n1 rn vss rppd w=0.5u l=328.2u b=0
-xrgn2 d3n2 rn vss rppd w=0.5u l=328.2u b=0
-xrgn3 d3n3 rn vss rppd w=0.5u l=328.2u b=0
+* R_g, 62.6 kOhm a unit, 15.6 kOhm in all
+* The rp node carries about 0.15 pF of unit, gate and bank capacitance, so
+* R_g C_g is Ts/8 rather than Ts/3 to keep the enhancement pole near 0.14.
+xrgp0 d3p0 rp vss rppd w=0.5u l=123u b=0
+xrgp1 d3p1 rp vss rppd w=0.5u l=123u b=0
+xrgp2 d3p2 rp vss rppd w=0.5u l=123u b=0
+xrgp3 d3p3 rp vss rppd w=0.5u l=123u b=0
+xrgn0 d3n0 rn vss rppd w=0.5u l=123u b=0
+xrgn1 d3n1 rn vss rppd w=0.5u l=123u b=0
+xrgn2 d3n2 rn vss rppd w=0.5u l=123u b=0
+xrgn3 d3n3 rn vss rppd w=0.5u l=123u b=0
 
 * common-mode anchor
 * While reset is high (power-down included) both virtual grounds sit at the

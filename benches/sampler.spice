@@ -12,14 +12,21 @@ Vhigh vqh 0 {vdd/2 + 0.2}
 Vlow vql 0 {vdd/2 - 0.2}
 
 * phases: a bank tracks from a falling edge to the next rising edge, drives for a period, then idles
-Vtrka trka 0 pulse(0 {vdd} {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
-Vtrkab trkab 0 pulse({vdd} 0 {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrka trkapulse 0 pulse(0 {vdd} {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrkab trkabpulse 0 pulse({vdd} 0 {1.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
 Vdrva drva 0 pulse(0 {vdd} {2*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
 Vdrvab drvab 0 pulse({vdd} 0 {2*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
-Vtrkb trkb 0 pulse(0 {vdd} {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
-Vtrkbb trkbb 0 pulse({vdd} 0 {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrkb trkbpulse 0 pulse(0 {vdd} {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
+Vtrkbb trkbbpulse 0 pulse({vdd} 0 {2.5*ts} {edge} {edge} {ts/2-edge} {2*ts})
 Vdrvb drvb 0 pulse(0 {vdd} {3*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
 Vdrvbb drvbb 0 pulse({vdd} 0 {3*ts+gap} {edge} {edge} {ts-2*gap-edge} {2*ts})
+
+* Both banks track before the first cycle, as before run rises, so that no
+* plate floats in the DC analyses.
+Btrka trka 0 v = time < {ts} ? {vdd} : v(trkapulse)
+Btrkab trkab 0 v = time < {ts} ? 0 : v(trkabpulse)
+Btrkb trkb 0 v = time < {ts} ? {vdd} : v(trkbpulse)
+Btrkbb trkbb 0 v = time < {ts} ? 0 : v(trkbbpulse)
 
 * X_Q levels, four cycles each, changing at falling edges
 Vxdiff xdiff 0 pwl(0 0 {4.5*ts} 0 {4.5*ts+1n} 0.4 {8.5*ts} 0.4 {8.5*ts+1n} -0.4
@@ -31,16 +38,17 @@ Rxqn xqnsource xqn 1k
 Cxqp xqp 0 0.3p
 Cxqn xqn 0 0.3p
 
-* thermometer code from the quantizer, +1 in the transient
+* thermometer code from the quantizer, +1 in the transient, smooth in the
+* code for the DC sweep
 Vcode code 0 1
-Bt0 t0 0 v = v(code) > -1.5 ? {vdd} : 0
-Bt1 t1 0 v = v(code) > -0.5 ? {vdd} : 0
-Bt2 t2 0 v = v(code) > 0.5 ? {vdd} : 0
-Bt3 t3 0 v = v(code) > 1.5 ? {vdd} : 0
-Btb0 tb0 0 v = v(code) > -1.5 ? 0 : {vdd}
-Btb1 tb1 0 v = v(code) > -0.5 ? 0 : {vdd}
-Btb2 tb2 0 v = v(code) > 0.5 ? 0 : {vdd}
-Btb3 tb3 0 v = v(code) > 1.5 ? 0 : {vdd}
+Bt0 t0 0 v = {vdd} / (1 + exp(-50 * (v(code) - (-1.5))))
+Bt1 t1 0 v = {vdd} / (1 + exp(-50 * (v(code) - (-0.5))))
+Bt2 t2 0 v = {vdd} / (1 + exp(-50 * (v(code) - (0.5))))
+Bt3 t3 0 v = {vdd} / (1 + exp(-50 * (v(code) - (1.5))))
+Btb0 tb0 0 v = {vdd} / (1 + exp(50 * (v(code) - (-1.5))))
+Btb1 tb1 0 v = {vdd} / (1 + exp(50 * (v(code) - (-0.5))))
+Btb2 tb2 0 v = {vdd} / (1 + exp(50 * (v(code) - (0.5))))
+Btb3 tb3 0 v = {vdd} / (1 + exp(50 * (v(code) - (1.5))))
 
 Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
@@ -58,25 +66,37 @@ XCgp gp virtualground cap_cmim w=12.9u l=12.9u
 XCgn gn virtualground cap_cmim w=12.9u l=12.9u
 Vvirtual virtualground 0 {vdd/2}
 
-* static copy for the track switch: bank A tracking and driving at once
+* static copy for the track switch: bank A tracking and driving at once, bank B
+* tracking so that none of its plates floats in the DC sweep
 Vsweep xstatic 0 0.55
 Voffset xstatic rstatic -10m
 Von on 0 {vdd}
 Voff off 0 0
-Xstatic xstatic xstatic vcm on off on off off on off on t0 t1 t2 t3 tb0 tb1 tb2 tb3
+Xstatic xstatic xstatic vcm on off on off on off off on t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + vqh vql rstatic rstatic gstatic gstatic s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 enhancement_sampler
 Vground gstatic 0 {vdd/2}
 
 .control
 set num_threads=1
 
-* track switch resistance over the signal range
-dc Vsweep 0.25 0.85 0.005
-let resistance = 2 * abs(v(xstatic) - v(xstatic.xbankap.top)) / abs(i(Voffset))
-let switch_kohm = vecmax(resistance) / 1000
+* Track switch resistance over the signal range, one operating point at a
+* time. A DC sweep needs more Newton steps per point than ngspice allows at
+* slow and falls back to a transient start at every point.
+set worst = 0
+foreach level 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85
+  alter Vsweep dc = $level
+  op
+  let resistance = 2 * abs(v(xstatic) - v(xstatic.xbankap.top)) / abs(i(Voffset))
+  if resistance > $worst
+    set worst = $&resistance
+  end
+  destroy
+end
+let switch_kohm = $worst / 1000
 echo "switch_kohm = $&switch_kohm"
 
 * DAC3 current from vqh to vql at each code, through the R_g units
+alter Vsweep dc = 0.55
 dc Vcode -2 2 1
 let rail = -i(Vhigh) * 1e6
 let dac3_rail_ua = vecmax(abs(rail))

@@ -21,11 +21,10 @@ XN1 a on b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.4u ps=4.4u
 XP1 a onb b vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.2p pd=7.5u ps=10u
 .ends sampler_ground_gate
 
-* Bottom-plate gates. During track the bottom plates of a bank's two sides
-* are shorted to each other, which carries the differential charge, and each
-* is held at vcm by a small gate. Half the width of two gates to vcm gives
-* the same track resistance with half the junctions on each bottom plate,
-* whose charge is taken from the G1 state when the bank starts to drive.
+* Bottom-plate gates. During track a short between the two sides' bottom
+* plates carries the differential charge and small gates hold them at vcm.
+* This halves the junctions on each plate, whose charge comes out of the G1
+* state when the bank starts to drive.
 .subckt sampler_bottom_short a b on onb vdd vss
 XN1 a on b vss sg13_lv_nmos w=10u l=0.3u ng=3 ad=1.4p as=1.9p pd=13u ps=17u
 XP1 a onb b vdd sg13_lv_pmos w=20u l=0.3u ng=5 ad=2.9p as=3.5p pd=25u ps=30u
@@ -47,7 +46,7 @@ XN2 out middle vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=5.36u
 XP2 out middle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=10.72u ps=13.4u
 .ends sampler_gate_driver
 
-* one side of one bank
+* one side of one bank, C_S = 1.5 pF
 .subckt sampler_bank input vcm output ground bottom trk trkb toptrk toptrkb drv drvb vdd vss
 Xtracktop input top toptrk toptrkb vdd vss sampler_track_gate
 Xtrackbottom bottom vcm trk trkb vdd vss sampler_bottom_gate

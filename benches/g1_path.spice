@@ -11,7 +11,7 @@ vclock clocksource 0 pulse(0 {vdd} 0 {edge} {edge} {ts/2-edge} {ts})
 rclock clocksource clk 50
 vpowerdown pd 0 0
 vbias lbias 0 pwl(0 0 5n 0 {5n+edge} {vdd})
-vreset lreset 0 pwl(0 {vdd} {7*ts+2n} {vdd} {7*ts+2n+edge} 0)
+vrelease lreset_n 0 pwl(0 0 {7*ts+2n} 0 {7*ts+2n+edge} {vdd})
 vrun lrun 0 {vdd}
 vselhigh lsel_high 0 {vdd}
 vsellow lsel_low 0 0
@@ -21,9 +21,10 @@ vsellow lsel_low 0 0
 * last op-amp latched low. The comparators are not clocked, because only the
 * ladder is needed.
 xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias lreset lrun lsel_high lsel_high lsel_low lsel_low
++ lbias lreset_n lrun lsel_high lsel_high lsel_low lsel_low
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd 0 clocking
-xdac vref clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 feedback_dac
+xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
+xdac clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
 xquantizer xheldp xheldn codelow ibq qt0 qt1 qt2 qt3 qtb0 qtb1 qtb2 qtb3 vqh vql vcm bias_en bias_enb vdd 0 quantizer
 
 * DAC1 goes into the first integrator's virtual ground

@@ -13,7 +13,7 @@ Conventions
 Every analog signal is differential. A name ending in ``p`` is the positive
 half and ``n`` the negative one, and a differential value is ``p - n``. The
 common mode of every signal path is ``vcm``, a divided ``vdd/2`` made by
-``feedback_dac``.
+``reference``.
 
 The loop is scaled in quantizer steps (LSB). One LSB is 0.2 V differential at
 the last integrator's output X_Q. The code is ``c = ones(t) - 2`` and runs
@@ -118,7 +118,7 @@ Port        Dir   Description
 inp, inn    in    inputs; ``outp`` falls when ``inp`` rises
 outp, outn  out   outputs, common mode held at ``vcm`` by the CMFB
 vcm         in    common-mode reference
-ib          in    bias: ``feedback_dac`` sinks 10 uA from this node
+ib          in    bias: ``reference`` sinks 10 uA from this node
 bias_en(b)  in    high (low) to run; every branch is cut when off
 vdd, vss    sup
 =========== ===== ==============================================================
@@ -145,12 +145,19 @@ bias_en bias_enb vdd vss``. On the rising edge of ``clkq``, ``tK`` goes high
 when ``xqp - xqn`` exceeds -0.3, -0.1, +0.1 and +0.3 V for K = 0 to 3, and
 the SR latches hold it until the next rising edge. The thresholds are
 ±vref/3 and ±vref, and ``vqh - vql`` is 4 vref/3 about ``vcm``, all from
-the ladder fed by a mirror of ``ib`` (``feedback_dac`` sinks I_ref from it).
+the ladder fed by a mirror of ``ib`` (``reference`` sinks I_ref from it).
 
-``feedback_dac``: ``vref clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n ibo1 ibo2
-ibq vcm bias_en bias_enb vdd vss``. ``sel`` is retimed on the falling edge of
-``clkg`` for DAC1 and DAC2a, and once more on the rising edge for DAC2b.
-``ibo1`` and ``ibo2`` sink 10 uA, ``ibq`` sinks I_ref.
+``reference``: ``vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd vss``.
+The bias generator, the reference amplifier that forces ``vref`` across R_ref
+(I_ref = vref/R_ref), the sink-line amplifier, the DAC gate lines ``vbp`` and
+``vbn``, the bias outputs and ``vcm``. ``ibo1`` and ``ibo2`` sink 10 uA,
+``ibq`` sinks I_ref, and ``vcm`` is a divided ``vdd/2``.
+
+``feedback_dac``: ``clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n vbp vbn bias_en
+bias_enb vdd vss``. ``sel`` passes a latch that is open while ``clkg`` is low
+for DAC1 and DAC2a, and a second latch makes the rising-edge copy for DAC2b.
+DAC2's units take gate lines of their own, made from DAC1's devices by ratios
+of identical devices, so that each unit sources what it sinks.
 
 ``clocking``: ``clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
 lbias lreset_n lrun lsel0 lsel1 lsel2 lsel3 bias_en bias_enb reset resetb sel0

@@ -16,3 +16,5 @@ An inverter on each comparator output feeds a set/reset latch, so the comparator
 Not fixed yet. The match only holds for one X_Q impedance and the other three comparators still kick X_Q, so tt and fast stay out of the ±15 mV target.
 The next things to try are smaller input devices and a local capacitor on X_Q in the quantizer.
 Run: `signoff sim signoff/praxel.toml quantizer --corner CORNER --out build/signoff/sim_quant2`.
+
+The two-pair comparators were later replaced by the subtractor front end of quantizer-threshold-compression.md, which takes the taps and X_Q through the same arms.

@@ -27,3 +27,14 @@ A 1 um wide switch under the vref divider dropped 1.8 mV and lifted vref/2 by 0.
 | fast | -0.37 % | +18 mV | 79 deg | 52 deg |
 
 Run: private ngspice operating point and AC of the quantizer with `feedback_dac` and `enhancement_sampler`, code 0 held static (schematic).
+
+The quantizer bench then gave the worst span error over the start-up, the static codes and the codes changing every cycle, and the time to 1 % from bias_en:
+
+| Corner | span_error_pct | ladder_settle_ns | ladder_pm_deg | sink_pm_deg |
+| --- | --- | --- | --- | --- |
+| tt | 0.85 | 155 | 68 | 56 |
+| slow | 0.69 | 203 | 63 | 60 |
+| fast | 0.78 | 128 | 80 | 52 |
+
+At every corner the worst reading is the dip read 2 ns after the clock edge, just after DAC3 switches, while the code changes every cycle.
+Run: `signoff sim signoff/praxel.toml quantizer --corner CORNER --samples 0` (schematic).

@@ -17,6 +17,7 @@ After a 0.7 V step the input is still about 10 mV off half a cycle later, so the
 | Corner | threshold_error_mv | hysteresis_mv | decision_ns | offset_mv |
 | --- | --- | --- | --- | --- |
 | tt | 1.0 | 1 | 0.68 | 0.27 |
+| slow | 0.8 | 1 | 1.37 | 0.14 |
 | fast | 1.4 | 1 | 0.48 | 0.67 |
 
 Run: `signoff sim signoff/praxel.toml quantizer --corner CORNER --samples 0` (schematic, thresholds at vcm and vcm +- 60 mV).

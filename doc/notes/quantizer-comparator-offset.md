@@ -1,0 +1,12 @@
+# Quantizer: comparator offset with mismatch
+
+The subtractor halves X_Q before the comparator pair, so every offset of the pair and of the regenerative latch counts twice at X_Q.
+The first mismatch samples at tt gave worst-comparator errors of 26.1 mV (sample 1) and 13.4 mV (sample 2) against about 1 mV without mismatch.
+
+Two sources stand out.
+The kit gives each rppd instance 1.5 % of sheet mismatch whatever its area, plus 0.01 um of width, which is 2 % of a 0.5 um arm.
+At a +-0.3 V threshold 0.3 V lies across the two arms of each gate, so the arms alone give about 7 mV sigma at X_Q for the outer comparators, and they also make the threshold follow the X_Q common mode (9 mV over 120 mV in sample 1).
+The regenerative NMOS pair is 1 x 0.13 um, about 15 mV sigma between the two devices, and only the gain of the 3 x 1 um input pair during integration divides it.
+
+Not fixed yet. The next things to try are arms of several wider units in series (the sheet term falls as the square root of their number), a longer regenerative pair, and a larger input pair, each checked against the lag that the extra capacitance adds at the gates.
+Run: `signoff sim signoff/praxel.toml quantizer --corner tt --samples 4 -j 2` (schematic).

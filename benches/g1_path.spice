@@ -25,7 +25,7 @@ xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd 0 clocking
 xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
 xdac clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
-xquantizer xheldp xheldn codelow ibq qt0 qt1 qt2 qt3 qtb0 qtb1 qtb2 qtb3 vqh vql vcm bias_en bias_enb vdd 0 quantizer
+xquantizer xheldp xheldn codelow ibq qt0 qt1 qt2 qt3 qtb0 qtb1 qtb2 qtb3 vqh vql vcm vref bias_en bias_enb vdd 0 quantizer
 
 * DAC1 goes into the first integrator's virtual ground
 vfirst vfirst 0 {vdd/2}

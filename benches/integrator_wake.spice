@@ -25,7 +25,7 @@ xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
 vlow low 0 0
 vhigh high 0 {vdd}
 xdac low high low high low vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
-xquantizer xqp xqn low ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm bias_en bias_enb vdd 0 quantizer
+xquantizer xqp xqn low ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vdd 0 quantizer
 
 * integrators
 xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd 0 first_integrator

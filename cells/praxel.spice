@@ -24,7 +24,7 @@ xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d
 + vcm ibo2 reset resetb bias_en bias_enb vdd vss last_integrator
 
 * quantizer and enhancement path
-xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm bias_en bias_enb vdd vss quantizer
+xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vdd vss quantizer
 xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql
 + rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd vss enhancement_sampler
 

@@ -25,7 +25,7 @@ xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd 0 clocking
 xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
 xdac clkg sel0 sel1 sel2 sel3 vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
-xquantizer xheldp xheldn codelow ibq qt0 qt1 qt2 qt3 qtb0 qtb1 qtb2 qtb3 vqh vql vcm vref bias_en bias_enb vdd 0 quantizer
+xquantizer xheldp xheldn codelow ibq qt0 qt1 qt2 qt3 qtb0 qtb1 qtb2 qtb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vdd 0 quantizer
 
 * DAC1 goes into the first integrator's virtual ground
 vfirst vfirst 0 {vdd/2}
@@ -61,9 +61,9 @@ rtb2 codeb2 tb2 1k
 rtb3 codehigh tb3 1k
 
 * the path
-xsampler xheldp xheldn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql
-+ rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
-xlast vcm vcm xqp xqn vg2p vg2n rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3
+xsampler xheldp xheldn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
++ vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
+xlast vcm vcm xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd 0 last_integrator
 
 * X_Q load: comparator inputs and the tracking bank through its switch
@@ -74,7 +74,7 @@ rtrackn xqn trackn 1k
 ctrackp trackp vcm 2p
 ctrackn trackn vcm 2p
 
-.save v(xqp) v(xqn) v(rp) v(rn) v(gp) v(gn) v(d3p0) v(d3p1) v(d3p2) v(d3p3) v(d3n0) v(d3n1) v(d3n2) v(d3n3)
+.save v(xqp) v(xqn) v(rp) v(rn) v(gp) v(gn) v(d3p) v(d3n)
 
 .control
 set num_threads=1
@@ -83,7 +83,7 @@ rusage totcpu
 let xq = v(xqp) - v(xqn)
 let rpn = v(rp) - v(rn)
 let gpn = v(gp) - v(gn)
-let level = (v(d3p0) + v(d3p1) + v(d3p2) + v(d3p3) - v(d3n0) - v(d3n1) - v(d3n2) - v(d3n3)) / 4
+let level = v(d3p) - v(d3n)
 
 * X_Q at each rising edge
 let xq_edge = vector(28) * 0

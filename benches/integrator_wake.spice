@@ -25,16 +25,16 @@ xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
 vlow low 0 0
 vhigh high 0 {vdd}
 xdac low high low high low vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
-xquantizer xqp xqn low ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vdd 0 quantizer
+xquantizer xqp xqn low ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vdd 0 quantizer
 
 * integrators
 xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd 0 first_integrator
-xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3
+xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd 0 last_integrator
 
 * both sample-and-hold banks track X_Q and neither drives, as until run rises
-xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql
-+ rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
+xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3 tb0 tb1 tb2 tb3
++ vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 
 * after a long power-down, with the quantizer's latches resolved
 .ic v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(tb0)={vdd} v(tb1)={vdd} v(tb2)={vdd} v(tb3)={vdd}

@@ -10,12 +10,10 @@ vreset reset 0 0
 vresetb resetb 0 {vdd}
 iib ib 0 10u
 
-* DAC3 levels for code 0, 0.2 V about vcm
-vqh vqh 0 {vdd/2+0.2}
-vql vql 0 {vdd/2-0.2}
+* DAC3 level for code 0 is vcm on both sides
 
 * The first integrator's output is a low impedance at vcm.
-xdut incm incm xqp xqn vgp vgn rp rn gp gn vqh vqh vql vql vql vql vqh vqh
+xdut incm incm xqp xqn vgp vgn rp rn gp gn vcm vcm
 + vcm ib reset resetb bias_en bias_enb vdd 0 last_integrator
 
 * operating point

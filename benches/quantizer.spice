@@ -130,19 +130,13 @@ XCxqn xqn 0 cap_cmim w=29.4u l=29.4u
 Cwirep xqp 0 15f
 Cwiren xqn 0 15f
 
-Xdut xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vddq 0 quantizer
+Xdut xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vddq 0 quantizer
 
 * loads as in the loop: the sampler's banks and DAC3, the G1 network, the logic's input bridge
 Xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
-+ vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
-XRgp0 d3p0 rp 0 rppd w=0.5u l=328.2u b=0
-XRgp1 d3p1 rp 0 rppd w=0.5u l=328.2u b=0
-XRgp2 d3p2 rp 0 rppd w=0.5u l=328.2u b=0
-XRgp3 d3p3 rp 0 rppd w=0.5u l=328.2u b=0
-XRgn0 d3n0 rn 0 rppd w=0.5u l=328.2u b=0
-XRgn1 d3n1 rn 0 rppd w=0.5u l=328.2u b=0
-XRgn2 d3n2 rn 0 rppd w=0.5u l=328.2u b=0
-XRgn3 d3n3 rn 0 rppd w=0.5u l=328.2u b=0
++ vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
+XRgp d3p rp 0 rppd w=0.5u l=26.8u b=0
+XRgn d3n rn 0 rppd w=0.5u l=26.8u b=0
 XCgp1 gp vground cap_cmim w=7.4u l=7.4u
 XCgp2 gp vground cap_cmim w=7.4u l=7.4u
 XCgp3 gp vground cap_cmim w=7.4u l=7.4u

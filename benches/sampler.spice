@@ -9,6 +9,9 @@ Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Vhigh vqh 0 {vdd/2 + 0.2}
+Vup vqup 0 {vdd/2 + 0.1}
+Vmiddle vqmid 0 {vdd/2}
+Vdown vqdown 0 {vdd/2 - 0.1}
 Vlow vql 0 {vdd/2 - 0.2}
 
 * phases: a bank tracks from a falling edge to the next rising edge, drives for a period, then idles
@@ -51,17 +54,11 @@ Btb2 tb2 0 v = {vdd} / (1 + exp(50 * (v(code) - (0.5))))
 Btb3 tb3 0 v = {vdd} / (1 + exp(50 * (v(code) - (1.5))))
 
 Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
-+ vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd 0 enhancement_sampler
++ vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 
-* G1 network: one R_g unit from each DAC3 output, C_g into the last integrator's virtual ground
-XRgp0 d3p0 rp 0 rppd w=0.5u l=123u b=0
-XRgp1 d3p1 rp 0 rppd w=0.5u l=123u b=0
-XRgp2 d3p2 rp 0 rppd w=0.5u l=123u b=0
-XRgp3 d3p3 rp 0 rppd w=0.5u l=123u b=0
-XRgn0 d3n0 rn 0 rppd w=0.5u l=123u b=0
-XRgn1 d3n1 rn 0 rppd w=0.5u l=123u b=0
-XRgn2 d3n2 rn 0 rppd w=0.5u l=123u b=0
-XRgn3 d3n3 rn 0 rppd w=0.5u l=123u b=0
+* G1 network: the R_g chain from each DAC3 output, C_g into the last integrator's virtual ground
+XRgp d3p rp 0 rppd w=0.5u l=26.8u b=0
+XRgn d3n rn 0 rppd w=0.5u l=26.8u b=0
 XCgp gp virtualground cap_cmim w=12.9u l=12.9u
 XCgn gn virtualground cap_cmim w=12.9u l=12.9u
 Vvirtual virtualground 0 {vdd/2}
@@ -73,7 +70,7 @@ Voffset xstatic rstatic -10m
 Von on 0 {vdd}
 Voff off 0 0
 Xstatic xstatic xstatic vcm on off on off on off off on t0 t1 t2 t3 tb0 tb1 tb2 tb3
-+ vqh vql rstatic rstatic gstatic gstatic s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 enhancement_sampler
++ vqh vqup vqmid vqdown vql rstatic rstatic gstatic gstatic s0 s1 vdd 0 enhancement_sampler
 Vground gstatic 0 {vdd/2}
 
 .control
@@ -95,11 +92,11 @@ end
 let switch_kohm = $worst / 1000
 echo "switch_kohm = $&switch_kohm"
 
-* DAC3 current from vqh to vql at each code, through the R_g units
+* DAC3 current out of any ladder level at each code
 alter Vsweep dc = 0.55
 dc Vcode -2 2 1
-let rail = -i(Vhigh) * 1e6
-let dac3_rail_ua = vecmax(abs(rail))
+let rail = max(max(max(abs(i(Vhigh)), abs(i(Vup))), max(abs(i(Vmiddle)), abs(i(Vdown)))), abs(i(Vlow))) * 1e6
+let dac3_rail_ua = vecmax(rail)
 print rail
 echo "dac3_rail_ua = $&dac3_rail_ua"
 

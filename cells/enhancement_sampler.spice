@@ -57,15 +57,21 @@ Ctop top vss 5f
 Cbottom bottom vss 5f
 .ends sampler_bank
 
-* DAC3 inverter between the ladder rails
-.subckt sampler_level_inverter in out vqh vql vdd vss
-XN1 out in vql vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP1 out in vqh vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-.ends sampler_level_inverter
+* DAC3 switch. Each level passes two in series, so every code sees the same
+* resistance, and L = 0.3 um keeps the overdrive at mid-rail at slow.
+.subckt sampler_level_switch a b on onb vdd vss
+XN1 a on b vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.2p as=1.6p pd=10u ps=13u
+XP1 a onb b vdd sg13_lv_pmos w=16u l=0.3u ng=4 ad=2.3p as=2.9p pd=19u ps=24u
+.ends sampler_level_switch
+
+* one level of one side, taken when first and second are both high
+.subckt sampler_level level out first firstb second secondb vdd vss
+Xfirst level inner first firstb vdd vss sampler_level_switch
+Xsecond inner out second secondb vdd vss sampler_level_switch
+.ends sampler_level
 
 .subckt enhancement_sampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb
-+ t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3
-+ d3n0 d3n1 d3n2 d3n3 vdd vss
++ t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss
 * bank A
 Xdriveta trka topa vdd vss sampler_gate_driver
 Xdrivetab trkab topab vdd vss sampler_gate_driver
@@ -81,14 +87,21 @@ Xbankbn xqn vcm rn gn bottombn trkb trkbb topb topbb drvb drvbb vdd vss sampler_
 Xshortb bottombp bottombn trkb trkbb vdd vss sampler_bottom_short
 
 * DAC3
-Xlevelp0 tb0 d3p0 vqh vql vdd vss sampler_level_inverter
-Xlevelp1 tb1 d3p1 vqh vql vdd vss sampler_level_inverter
-Xlevelp2 tb2 d3p2 vqh vql vdd vss sampler_level_inverter
-Xlevelp3 tb3 d3p3 vqh vql vdd vss sampler_level_inverter
-Xleveln0 t0 d3n0 vqh vql vdd vss sampler_level_inverter
-Xleveln1 t1 d3n1 vqh vql vdd vss sampler_level_inverter
-Xleveln2 t2 d3n2 vqh vql vdd vss sampler_level_inverter
-Xleveln3 t3 d3n3 vqh vql vdd vss sampler_level_inverter
+* Each side takes its level straight from the quantizer's ladder, vcm + 0.1 V
+* times the code on d3p and times minus the code on d3n, so the level is the
+* quantizer's own and no current flows from one tap to another. Inverters
+* between vqh and vql, mixed through the R_g units, drew 5 to 12 uA from rail
+* to rail and moved the ladder's span with the code.
+Xlevelp2 vqh d3p t3 tb3 t3 tb3 vdd vss sampler_level
+Xlevelp1 vqup d3p t2 tb2 tb3 t3 vdd vss sampler_level
+Xlevelp0 vqmid d3p t1 tb1 tb2 t2 vdd vss sampler_level
+Xlevelpm1 vqdown d3p t0 tb0 tb1 t1 vdd vss sampler_level
+Xlevelpm2 vql d3p tb0 t0 tb0 t0 vdd vss sampler_level
+Xleveln2 vql d3n t3 tb3 t3 tb3 vdd vss sampler_level
+Xleveln1 vqdown d3n t2 tb2 tb3 t3 vdd vss sampler_level
+Xleveln0 vqmid d3n t1 tb1 tb2 t2 vdd vss sampler_level
+Xlevelnm1 vqup d3n t0 tb0 tb1 t1 vdd vss sampler_level
+Xlevelnm2 vqh d3n tb0 t0 tb0 t0 vdd vss sampler_level
 
 * wire loads
 Crp rp vss 10f
@@ -97,4 +110,6 @@ Cgp gp vss 10f
 Cgn gn vss 10f
 Cxqp xqp vss 10f
 Cxqn xqn vss 10f
+Cd3p d3p vss 5f
+Cd3n d3n vss 5f
 .ends enhancement_sampler

@@ -1,7 +1,7 @@
 * Last integrator, sums the integrating, feedforward and G1 paths
 
-.subckt last_integrator x1p x1n xqp xqn vgp vgn rp rn gp gn d3p0 d3p1 d3p2 d3p3
-+ d3n0 d3n1 d3n2 d3n3 vcm ib reset resetb bias_en bias_enb vdd vss
+.subckt last_integrator x1p x1n xqp xqn vgp vgn rp rn gp gn d3p d3n
++ vcm ib reset resetb bias_en bias_enb vdd vss
 .include opamp.spice
 
 * R1, 639 kOhm as four units
@@ -32,17 +32,18 @@ xcgn1 gn vgn cap_cmim w=7.4u l=7.4u
 xcgn2 gn vgn cap_cmim w=7.4u l=7.4u
 xcgn3 gn vgn cap_cmim w=7.4u l=7.4u
 
-* R_g, 62.6 kOhm a unit, 15.6 kOhm in all
-* The rp node carries about 0.15 pF of unit, gate and bank capacitance, so
-* R_g C_g is Ts/8 rather than Ts/3 to keep the enhancement pole near 0.14.
-xrgp0 d3p0 rp vss rppd w=0.5u l=123u b=0
-xrgp1 d3p1 rp vss rppd w=0.5u l=123u b=0
-xrgp2 d3p2 rp vss rppd w=0.5u l=123u b=0
-xrgp3 d3p3 rp vss rppd w=0.5u l=123u b=0
-xrgn0 d3n0 rn vss rppd w=0.5u l=123u b=0
-xrgn1 d3n1 rn vss rppd w=0.5u l=123u b=0
-xrgn2 d3n2 rn vss rppd w=0.5u l=123u b=0
-xrgn3 d3n3 rn vss rppd w=0.5u l=123u b=0
+* R_g, four 3.5 kOhm units in series, 14 kOhm with DAC3's two switches
+* making up the 15.6 kOhm (Ts/8 over C_g). One chain from the selected level
+* carries a sixteenth of the rppd area of four parallel units, so rp carries
+* less capacitance.
+xrgp0 d3p rgp1 vss rppd w=0.5u l=6.7u b=0
+xrgp1 rgp1 rgp2 vss rppd w=0.5u l=6.7u b=0
+xrgp2 rgp2 rgp3 vss rppd w=0.5u l=6.7u b=0
+xrgp3 rgp3 rp vss rppd w=0.5u l=6.7u b=0
+xrgn0 d3n rgn1 vss rppd w=0.5u l=6.7u b=0
+xrgn1 rgn1 rgn2 vss rppd w=0.5u l=6.7u b=0
+xrgn2 rgn2 rgn3 vss rppd w=0.5u l=6.7u b=0
+xrgn3 rgn3 rn vss rppd w=0.5u l=6.7u b=0
 
 * common-mode anchor
 * While reset is high (power-down included) both virtual grounds sit at the

@@ -20,13 +20,13 @@ xlogic clkg pd t3 t2 t1 t0 lbias lreset_n lrun data_valid lsel3 lsel2 lsel1 lsel
 
 * loop filter
 xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd vss first_integrator
-xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3
+xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd vss last_integrator
 
 * quantizer and enhancement path
-xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vdd vss quantizer
-xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql
-+ rp rn gp gn d3p0 d3p1 d3p2 d3p3 d3n0 d3n1 d3n2 d3n3 vdd vss enhancement_sampler
+xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vdd vss quantizer
+xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
++ vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss enhancement_sampler
 
 * reference, bias and DACs
 xref vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd vss reference

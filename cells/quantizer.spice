@@ -58,7 +58,7 @@ Cset set vss 1f
 Creset reset vss 1f
 .ends quantizer_latch
 
-.subckt quantizer xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm vref bias_en bias_enb vdd vss
+.subckt quantizer xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh tap2 middle tapm2 vql vcm vref bias_en bias_enb vdd vss
 * bias input, feedback_dac sinks I_ref = 15 uA
 XP1 ib ib vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=0.76p as=1.52p pd=5.52u ps=11.0u
 XP2 ib bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u

@@ -1,7 +1,7 @@
 # Quantizer: comparator offset with mismatch
 
 The subtractor halves X_Q before the comparator pair, so every offset of the pair and of the regenerative latch counts twice at X_Q.
-The first mismatch samples at tt gave worst-comparator errors of 26.1 mV (sample 1) and 13.4 mV (sample 2) against about 1 mV without mismatch. In sample 3 the +0.3 V comparator lay more than 33.5 mV above its ladder value at vcm and vcm + 60 mV, outside the search range, so that run was void.
+The first mismatch samples at tt gave worst-comparator errors of 26.1 mV (sample 1) and 13.4 mV (sample 2) against about 1 mV without mismatch. In sample 3 the +0.3 V comparator lay more than 33.5 mV above its ladder value at vcm and vcm + 60 mV, outside the search range, so that run was void. Sample 4 gave 21.0 mV. The comparator_offset row (sigma at most 15 mV) is therefore missed.
 
 Two sources stand out.
 The kit gives each rppd instance 1.5 % of sheet mismatch whatever its area, plus 0.01 um of width, which is 2 % of a 0.5 um arm.

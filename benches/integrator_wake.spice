@@ -8,7 +8,7 @@ venable enable_source 0 pwl(0 0 100n 0 100.1n {vdd})
 renable enable_source enable 50
 xenable bias_en enable vdd 0 sg13g2_buf_2
 xenableb bias_enb enable vdd 0 sg13g2_inv_2
-vrelease release_source 0 pwl(0 0 475n 0 475.1n {vdd})
+vrelease release_source 0 pwl(0 0 537.5n 0 537.6n {vdd})
 rrelease release_source release 50
 xreset reset release vdd 0 sg13g2_inv_2
 xresetb resetb release vdd 0 sg13g2_buf_2
@@ -42,20 +42,20 @@ xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3 tb0 tb1 tb2
 .control
 set num_threads=1
 save vcm x1p x1n xqp xqn vqh vql
-tran 0.1n 510n 0 1n
+tran 0.1n 570n 0 1n
 
 let x1_error = (v(x1p)+v(x1n))/2-v(vcm)
 let xq_error = (v(xqp)+v(xqn))/2-v(vcm)
 
 * settling: the last time before reset release that either common mode is
 * more than 20 mV off vcm, from bias_en
-let outside = ((abs(x1_error) gt 0.02) + (abs(xq_error) gt 0.02) gt 0) * (time lt 475n)
+let outside = ((abs(x1_error) gt 0.02) + (abs(xq_error) gt 0.02) gt 0) * (time lt 537.5n)
 let outside_time = outside*time
 meas tran last_outside max outside_time
 let settle_ns = (last_outside-100n)*1e9
 echo "settle_ns = $&settle_ns"
-meas tran x1_error_release find x1_error at=470n
-meas tran xq_error_release find xq_error at=470n
+meas tran x1_error_release find x1_error at=532n
+meas tran xq_error_release find xq_error at=532n
 let x1_cm_error_mv = abs(x1_error_release)*1e3
 let xq_cm_error_mv = abs(xq_error_release)*1e3
 echo "x1_cm_error_mv = $&x1_cm_error_mv"
@@ -64,8 +64,8 @@ echo "xq_cm_error_mv = $&xq_cm_error_mv"
 * integrating after release: +0.3 V into 2 x 20 kOhm and 2 pF makes x1 fall
 * at 7.5 V/us at tt
 let x1_difference = v(x1p)-v(x1n)
-meas tran x1_485 find x1_difference at=485n
-meas tran x1_505 find x1_difference at=505n
+meas tran x1_485 find x1_difference at=547n
+meas tran x1_505 find x1_difference at=567n
 let x1_fall_v_per_us = (x1_485-x1_505)/0.02
 echo "x1_fall_v_per_us = $&x1_fall_v_per_us"
 

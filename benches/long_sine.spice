@@ -8,8 +8,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 2048 cycles after data_valid at 1.14 us, 11 periods of the sine
-tran 0.1n 65.2u 0 1n
+* 2048 cycles after data_valid at 1.2 us, 11 periods of the sine
+tran 0.1n 65.3u 0 1n
 rusage time
 
 let xq = v(xdut.xqp) - v(xdut.xqn)

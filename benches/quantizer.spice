@@ -165,7 +165,7 @@ set num_threads=1
 * loops at the operating point, bias on
 alter vforce dc = 1
 op
-let middle_mv = 1000 * (v(xdut.middle) - v(vcm))
+let middle_mv = 1000 * (v(vqmid) - v(vcm))
 echo "middle_mv = $&middle_mv"
 
 * Both loops are read from the admittance matrix between two of their nodes, with
@@ -234,7 +234,7 @@ let span_error = abs(span/nominal - 1)
 meas tran settled when span_error=0.01 fall=1
 let ladder_settle_ns = 1e9*(settled - enabled)
 echo "ladder_settle_ns = $&ladder_settle_ns"
-let probe = enabled + 375n
+let probe = enabled + 437.5n
 meas tran span_start find span at=$&probe
 let span_error_pct = 100*abs(span_start/nominal - 1)
 echo "span_start_pct = $&span_error_pct"

@@ -11,7 +11,7 @@ set wr_vecnames
 * The control lines cannot read .param, so the pd-current window and the run
 * length below assume the release at 400 ns; the wake time is measured from
 * pd itself.
-tran 0.1n 5.2u 0 1n
+tran 0.1n 5.3u 0 1n
 rusage time
 
 * power-down, from the supplies and from the input's sense node

@@ -3,10 +3,11 @@
 .include ../cells/praxel.spice
 
 * KLU is some 20 % faster on this netlist, and no .noise runs here. A charge
-* tolerance of 30 fC instead of 10 fC cut the CPU time of a dc run by 29 %
-* with the same codes, X_Q spread and currents; at 100 fC the comparators
-* gave wrong codes, and trapezoidal integration stopped on a time step.
-.option klu chgtol=3e-14
+* tolerance of 100 fC instead of 10 fC cut the CPU time of a dc run by a
+* third with the same codes, X_Q spread and errors. With the earlier two-pair
+* comparators it gave wrong codes, so code_errors is watched at every corner.
+* Trapezoidal integration stopped on a time step.
+.option klu chgtol=1e-13
 
 .param ts=31.25n
 

@@ -64,6 +64,14 @@ XN1 a on b vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.2p as=1.6p pd=10u ps=13u
 XP1 a onb b vdd sg13_lv_pmos w=16u l=0.3u ng=4 ad=2.3p as=2.9p pd=19u ps=24u
 .ends sampler_level_switch
 
+* switch gate driver, so that the comparators' latches see one small inverter
+.subckt sampler_level_driver in out outb vdd vss
+XN1 outb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XP1 outb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XN2 out outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XP2 out outb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+.ends sampler_level_driver
+
 * one level of one side, taken when first and second are both high
 .subckt sampler_level level out first firstb second secondb vdd vss
 Xfirst level inner first firstb vdd vss sampler_level_switch
@@ -92,16 +100,20 @@ Xshortb bottombp bottombn trkb trkbb vdd vss sampler_bottom_short
 * quantizer's own and no current flows from one tap to another. Inverters
 * between vqh and vql, mixed through the R_g units, drew 5 to 12 uA from rail
 * to rail and moved the ladder's span with the code.
-Xlevelp2 vqh d3p t3 tb3 t3 tb3 vdd vss sampler_level
-Xlevelp1 vqup d3p t2 tb2 tb3 t3 vdd vss sampler_level
-Xlevelp0 vqmid d3p t1 tb1 tb2 t2 vdd vss sampler_level
-Xlevelpm1 vqdown d3p t0 tb0 tb1 t1 vdd vss sampler_level
-Xlevelpm2 vql d3p tb0 t0 tb0 t0 vdd vss sampler_level
-Xleveln2 vql d3n t3 tb3 t3 tb3 vdd vss sampler_level
-Xleveln1 vqdown d3n t2 tb2 tb3 t3 vdd vss sampler_level
-Xleveln0 vqmid d3n t1 tb1 tb2 t2 vdd vss sampler_level
-Xlevelnm1 vqup d3n t0 tb0 tb1 t1 vdd vss sampler_level
-Xlevelnm2 vqh d3n tb0 t0 tb0 t0 vdd vss sampler_level
+Xdrive0 t0 s0 sb0 vdd vss sampler_level_driver
+Xdrive1 t1 s1 sb1 vdd vss sampler_level_driver
+Xdrive2 t2 s2 sb2 vdd vss sampler_level_driver
+Xdrive3 t3 s3 sb3 vdd vss sampler_level_driver
+Xlevelp2 vqh d3p s3 sb3 s3 sb3 vdd vss sampler_level
+Xlevelp1 vqup d3p s2 sb2 sb3 s3 vdd vss sampler_level
+Xlevelp0 vqmid d3p s1 sb1 sb2 s2 vdd vss sampler_level
+Xlevelpm1 vqdown d3p s0 sb0 sb1 s1 vdd vss sampler_level
+Xlevelpm2 vql d3p sb0 s0 sb0 s0 vdd vss sampler_level
+Xleveln2 vql d3n s3 sb3 s3 sb3 vdd vss sampler_level
+Xleveln1 vqdown d3n s2 sb2 sb3 s3 vdd vss sampler_level
+Xleveln0 vqmid d3n s1 sb1 sb2 s2 vdd vss sampler_level
+Xlevelnm1 vqup d3n s0 sb0 sb1 s1 vdd vss sampler_level
+Xlevelnm2 vqh d3n sb0 s0 sb0 s0 vdd vss sampler_level
 
 * wire loads
 Crp rp vss 10f

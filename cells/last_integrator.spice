@@ -65,10 +65,17 @@ xawakep shorted bias_enb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p
 
 * reset switches
 * Small, because C_F is only 0.25 pF. L = 1 um keeps the overdrive at slow.
-xresetnp vgp reset xqp vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetpp vgp resetb xqp vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetnn vgn reset xqn vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetpn vgn resetb xqn vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* They also open in power-down, through a second pair on bias_en, so that X_Q
+* floats there: the quantizer's arms and ladder join xqp to xqn, and with X_Q
+* held at the input level they drew 8 uA from the input's sense node.
+xresetnp vgp reset resetp vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetpp vgp resetb resetp vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetnn vgn reset resetn vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xresetpn vgn resetb resetn vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xawakeresetnp resetp bias_en xqp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xawakeresetpp resetp bias_enb xqp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetnn resetn bias_en xqn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xawakeresetpn resetn bias_enb xqn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss opamp
 + input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18

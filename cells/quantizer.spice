@@ -73,7 +73,8 @@ XN3 sinkgate bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p p
 XRq1 xref q1 vss rppd w=50u l=19.8u b=0
 XRq2 q1 q2 vss rppd w=50u l=19.8u b=0
 XRq3 q2 vss vss rppd w=50u l=19.8u b=0
-* 0.7 % more current, to center the span over the DAC3 load (0 to 4.8 uA) and the taps
+* 0.7 % more current, to center the span over DAC3's switched load, which
+* draws up to about 5 uA on average from vqh to vql when the code swings
 XRq4 xref vss vss rppd w=1u l=170u b=0
 XN11 vql drive xref vss sg13_lv_nmos w=240u l=0.5u ng=24 ad=45.6p as=50.2p pd=264u ps=288u
 XN12 drive bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -133,9 +134,10 @@ XP7 follow mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=0.76p as=0.76p pd=4.76u
 XRshunt follow mirror vss rppd w=0.5u l=190u b=0
 XP8 follow bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* rails to ground in power-down
-XN18 vqh bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN19 vql bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The ladder floats in power-down. The comparators' arms then hold it at the
+* level of X_Q, which rests at the input's common mode, so no current flows
+* from the input's sense node; with the rails pulled to vss the arms drew 7 uA
+* from it.
 
 * comparators, thresholds -0.3, -0.1, +0.1, +0.3 V
 Xcompare0 xqp xqn tapm3 tap3 clkq outl0 outr0 vdd vss quantizer_comparator

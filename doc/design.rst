@@ -49,9 +49,9 @@ K2 (feedforward)           0.781        C_ff = 0.167 pF, x1 to last ``vgp``
 KH (DAC2 pulse)            0.724        I_u2 = 0.29 uA a DAC2 element
 C1 (first integrator)      2 pF         1 LSB for Ts moves x1 by 0.234 V diff
 C_F (last integrator)      0.25 pF
-C_g, R_g (G1)              0.25 pF,     R_g C_g = Ts/3, R_g as four 166.8 kOhm
-                           41.7 kOhm    units, one a DAC3 inverter
-C_S (hold bank)            2 pF         one a side in each of two banks
+C_g, R_g (G1)              0.25 pF,     R_g C_g = Ts/8, four 3.5 kOhm units in
+                           15.6 kOhm    series and DAC3's two switches
+C_S (hold bank)            1.5 pF       one a side in each of two banks
 R_in                       20 kOhm      rppd, same unit as R_ref
 I_ref = vref/R_ref         15 uA        R_ref = 20 kOhm
 I_u1 (DAC1 element)        3.75 uA      I_ref/4, push-pull
@@ -83,10 +83,10 @@ edge. The retiming latches stay, because their second half is the rising-edge
 flip-flop that gives DAC2b its delayed select.
 
 Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
-after two synchronizing flip-flops, ``reset_n`` rises at cycle 14, and
-``data_valid`` rises at cycle 24 (741 ns after ``pd`` falls). The quantizer
+after two synchronizing flip-flops, ``reset_n`` rises at cycle 16, and
+``data_valid`` rises at cycle 26 (803 ns after ``pd`` falls). The quantizer
 clock starts at cycle 8, so the first code is valid when the integrators leave
-reset, and the bias lines and the ladder have 12 cycles (375 ns) from
+reset, and the bias lines and the ladder have 14 cycles (437.5 ns) from
 ``bias_en`` to settle. Every logic output is low in power-down, so ``reset_n``
 is active low.
 
@@ -127,25 +127,36 @@ vdd, vss    sup
 bias_enb vdd vss``. R_in from ``vinp`` to ``vgp``, C1 from ``vgp`` to ``x1p``
 (and the mirror image), ``reset`` high shorts C1.
 
-``last_integrator``: ``x1p x1n xqp xqn vgp vgn rp rn gp gn d3p0 d3p1 d3p2
-d3p3 d3n0 d3n1 d3n2 d3n3 vcm ib reset resetb bias_en bias_enb vdd vss``.
-R1 and C_ff from ``x1p`` to ``vgp``, C_F from ``vgp`` to ``xqp``, C_g from
-``gp`` to ``vgp``, one R_g unit from each ``d3pK`` to ``rp``.
+``last_integrator``: ``x1p x1n xqp xqn vgp vgn rp rn gp gn d3p d3n vcm ib
+reset resetb bias_en bias_enb vdd vss``. R1 and C_ff from ``x1p`` to ``vgp``,
+C_F from ``vgp`` to ``xqp``, C_g from ``gp`` to ``vgp``, the R_g chain from
+``d3p`` to ``rp``.
+
+The plan set R_g C_g = Ts/3, but the rppd units, the drive switches and the
+banks hang about 0.15 pF on ``rp``, which slowed the network to near Ts and
+left the G1 path at about 0.6 of its gain. R_g C_g is therefore Ts/8, which
+gives the planned gain and a pole near 0.16 in ``g1_path``.
 
 ``enhancement_sampler``: ``xqp xqn vcm trka trkab drva drvab trkb trkbb drvb
-drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql rp rn gp gn d3p0 d3p1 d3p2 d3p3
-d3n0 d3n1 d3n2 d3n3 vdd vss``. While ``trka`` is high, bank A's top plate
-follows ``xqp`` and its bottom plate sits at ``vcm``. While ``drva`` is high,
-the top plate goes to ``rp`` and the bottom plate to ``gp``. DAC3 is eight
-inverters supplied from ``vqh`` and ``vql``: ``d3pK`` is the inverse of
-``tbK`` and ``d3nK`` the inverse of ``tK``.
+drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql rp rn gp gn d3p
+d3n vdd vss``. While ``trka`` is high, bank A's top plate follows ``xqp`` and
+its bottom plate sits at ``vcm``, with the two sides' bottom plates shorted.
+The bottom plates let go first, so the sample is taken on the bottom plate.
+While ``drva`` is high, the top plate goes to ``rp`` and the bottom plate to
+``gp``. DAC3 takes ``d3p`` to the ladder level ``vcm + 0.1 V x code`` (``vqh``,
+``vqup``, ``vqmid``, ``vqdown`` or ``vql``) and ``d3n`` to the level for minus
+the code, each through two switches in series driven by ``t`` and ``tb``.
 
-``quantizer``: ``xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vql vcm
-bias_en bias_enb vdd vss``. On the rising edge of ``clkq``, ``tK`` goes high
-when ``xqp - xqn`` exceeds -0.3, -0.1, +0.1 and +0.3 V for K = 0 to 3, and
-the SR latches hold it until the next rising edge. The thresholds are
-±vref/3 and ±vref, and ``vqh - vql`` is 4 vref/3 about ``vcm``, all from
-the ladder fed by a mirror of ``ib`` (``reference`` sinks I_ref from it).
+``quantizer``: ``xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh tap2 middle
+tapm2 vql vcm vref bias_en bias_enb vdd vss``. On the rising edge of ``clkq``,
+``tK`` goes high when ``xqp - xqn`` exceeds -0.3, -0.1, +0.1 and +0.3 V for
+K = 0 to 3, and the SR latches hold it until the next rising edge. The
+thresholds are ±vref/3 and ±vref, and ``vqh - vql`` is 4 vref/3 about ``vcm``.
+An amplifier holds vref/2 across three of the ladder's eight units, so the
+span is a ratio of resistors, and the ladder's middle is held at ``vcm``.
+Each comparator sees X_Q minus its threshold through two rppd arms, so its
+single input pair balances at the threshold. ``tap2``, ``middle`` and
+``tapm2`` are the ladder's levels for DAC3.
 
 ``reference``: ``vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd vss``.
 The bias generator, the reference amplifier that forces ``vref`` across R_ref

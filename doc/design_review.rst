@@ -151,6 +151,124 @@ Second review
      - The DWA pointer reads the thermometer code on the edge that changes
        it, so a fast comparator makes it step by the new code.
      - costs SNDR
-     - Fixed: the logic captures the code on the falling edge and steps the
-       pointer from that copy on the next rising edge.
+     - Fixed: the logic takes the code on the falling edge, once the
+       comparators have settled, and the selects and the pointer change there.
      - ``logic`` bench (codes change 2 ns after the rising edge).
+
+Review of the first landing
+---------------------------
+
+The first landing converted at typical. Reading its CI run and whole-circuit
+transients at slow and fast, with the quantizer, select, ladder and bias nodes
+saved, showed the faults below. Each has a note under ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dc_negative at fast: one DAC select stayed on for 34 cycles while the
+       code was -2, so the loop wound up (10.9 %). d_cosim drops an output
+       change when two thermometer bits reach it within one analog step.
+     - costs the DC row
+     - The logic registers the selects, the code and the DWA pointer on the
+       falling edge, so a select changes once a period and never glitches.
+     - ``selects`` bench (row ``select_path``), the planted fault
+       ``combinational_selects.patch``, and ``select_errors`` of every
+       whole-circuit bench (rows ``selects_negative``, ``selects_positive``).
+   * - 2
+     - The comparators' two input pairs saturated at ±0.14 V, so in the loop
+       the thresholds sat at ±0.08 and ±0.22 V, and at slow the +0.3 V
+       comparator fired at 0.63 V.
+     - costs SNDR and the DC row at slow
+     - Each comparator works on X_Q minus its threshold through two rppd
+       arms, so its single pair balances at the threshold.
+     - ``quantizer`` bench with X_Q through the last op-amp's output
+       impedance and the sampler's loads (rows ``threshold_error``,
+       ``hysteresis``, ``decision_time``), ``code_errors`` of the
+       whole-circuit benches (rows ``codes_negative``, ``codes_positive``).
+       Offset with mismatch is open (``comparator_offset``).
+   * - 3
+     - The ladder span was 8.7 % low at slow, and DAC3's inverters passed 5
+       to 12 uA from vqh to vql, so the span followed the code.
+     - costs the thresholds
+     - The span is vref/2 across three ladder units, a ratio of resistors.
+       DAC3 takes each level straight from a ladder tap through a pair of
+       switches, so it draws no current from one tap to another.
+     - ``quantizer`` bench (row ``ladder_settled``, at 375 ns, settled and
+       under every code), ``sampler`` bench (row ``dac3_rail``).
+   * - 4
+     - At slow the last integrator left reset latched, X_Q jumped to
+       1.05 V, and the bias lines had 30 ns in hand at reset release.
+     - costs the DC row at slow
+     - Reset is released at cycle 14 and data_valid rises at cycle 24
+       (741 ns). The op-amps' fixed loads follow the tail and keep sinks pull
+       the output stage on, so an op-amp in reset cannot latch. Every bias
+       line settles within 250 ns.
+     - ``integrator_wake`` with the bias from its own cells (rows
+       ``wake_settle``, ``wake_first_cm``, ``wake_last_cm``,
+       ``wake_integrates``), ``reference`` bench (row ``bias_settling``),
+       rows ``release_peak_negative`` and ``release_peak_positive``.
+   * - 5
+     - vcm sat at 0.52 V at slow and dipped to 0.455 V while waking; the
+       op-amps' output common mode was 39 mV low at slow and 62 mV high at
+       fast.
+     - costs the thresholds and headroom
+     - The op-amps' fixed load mirrors the tail through copies of the input
+       devices, and the CMFB's reference side drains into a copy of its
+       diode. The vcm divider is switched at both ends.
+     - ``loop_first`` and ``loop_last`` (``cm_error_mv``), rows
+       ``first_output_cm``, ``last_output_cm``, ``vcm_accuracy`` and
+       ``vcm_settled``. The dip while waking is open (``vcm_wake``).
+   * - 6
+     - The reference amplifier's offset was -3.9 mV at slow, and the
+       sink-line and ladder loops had no stability rows.
+     - costs the DC row
+     - Folded-cascode reference amplifier with matched drain voltages.
+     - Rows ``reference_offset``, ``pm_sink_line``, ``pm_ladder`` and
+       ``pm_ladder_sink``. The offset with mismatch is open
+       (``reference_offset_mismatch``).
+   * - 7
+     - The sampler's hold error was 60 mV at slow.
+     - costs SNDR
+     - Bottom-plate sampling and shorter switches.
+     - ``sampler`` bench (row ``hold_error``).
+   * - 8
+     - The G1 path delivered 3 of its 16 dB, at about 0.6 of its gain,
+       because the network's time constant was near Ts.
+     - costs the enhancement row
+     - R_g C_g is Ts/8 to make up the parasitic capacitance at rp, C_S is
+       1.5 pF, and one R_g chain a side carries less capacitance.
+     - ``g1_path`` bench (rows ``g1_gain`` and ``g1_pole``); ``make
+       long-sine`` compares 2048 cycles with the ideal loop outside CI.
+   * - 9
+     - The power-down current was negative: the operating point had the
+       integrators out of reset, and the reset short joined the inputs.
+     - hides the power-down row
+     - reset_n is active low, so the operating point is the power-down
+       state, and the short needs bias_en.
+     - Rows ``powerdown_current`` and ``input_pd_current``.
+   * - 10
+     - feedback_dac held four blocks.
+     - review
+     - The bias, reference and vcm form the cell ``reference``.
+     - ``reference`` and ``dac`` benches.
+   * - 11
+     - DAC2's sources and sinks did not match, so the last op-amp's inputs
+       sat 0.12 to 0.25 V above x1.
+     - costs headroom at slow
+     - DAC2's gate lines come from DAC1's devices by ratios of identical
+       devices.
+     - Rows ``dac2_common_mode`` and ``last_virtual_ground_cm``.
+   * - 12
+     - A whole-circuit transient took about 455 CPU-seconds and CI would
+       exceed 180 CPU-minutes once the DC rows run with mismatch at every
+       corner.
+     - blocks CI on 2 cores
+     - Charge tolerance of 30 fC in the whole-circuit decks.
+     - CPU times in the README.

@@ -3,14 +3,14 @@
 // Digital side of the Praxel modulator: wake-up sequencer, DWA element rotation
 // and output encoder. pd clears every register at once, and after it falls two
 // synchronizing flip-flops raise bias_en, the quantizer clock starts at cycle 8,
-// the integrators leave reset at cycle 14 and data_valid rises at cycle 24. The
+// the integrators leave reset at cycle 16 and data_valid rises at cycle 26. The
 // thermometer code is taken on the falling edge, once the comparators have
 // settled: the output code, the DWA selects and the pointer, which steps by the
 // number of ones, all change there.
 module praxel_logic #(
     parameter int RUN_CYCLE = 8,
-    parameter int RELEASE_CYCLE = 14,
-    parameter int VALID_CYCLE = 24
+    parameter int RELEASE_CYCLE = 16,
+    parameter int VALID_CYCLE = 26
 ) (
     input  logic       clk,
     input  logic       pd,

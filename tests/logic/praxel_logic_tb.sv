@@ -68,9 +68,9 @@ module praxel_logic_tb;
       @(posedge clk);
       #1;
       check("bias_en", bias_en, edges >= 2);
-      check("reset_n", reset_n, edges >= 14);
+      check("reset_n", reset_n, edges >= 16);
       check("run", run, edges >= 9);
-      check("data_valid", data_valid, edges >= 24);
+      check("data_valid", data_valid, edges >= 26);
       count_unknown();
       if (edges > 40) begin
         failures++;
@@ -78,7 +78,7 @@ module praxel_logic_tb;
         break;
       end
     end
-    check("wake edges", edges, 24);
+    check("wake edges", edges, 26);
   endtask
 
   int trace_file, value, pointer;

@@ -42,8 +42,8 @@ First review
      - Long channels or transmission gates with 0.15 V of overdrive;
        S&H track switch at most 1.5 kOhm.
      - ``sampler`` bench ``switch_kohm`` (project row ``track_switch``) and
-       ``quantizer`` bench ``decision_ns`` (project row ``decision_time``,
-       open at fast) at every corner.
+       ``quantizer`` bench ``decision_ns`` (project row ``decision_time``) at
+       every corner.
    * - 4
      - The CPU time did not add up: about 480 CPU-minutes for CI.
      - blocks CI
@@ -71,22 +71,24 @@ First review
      - costs the DC row
      - First op-amp 2 mV, reference amplifier 1 mV, residue 4.5 mV.
      - ``dc_offsets`` row with mismatch samples, and the project row
-       ``dc_offsets_positive`` at +0.3 V. The offsets of both amplifiers are
-       not printed yet.
+       ``dc_offsets_positive`` at +0.3 V, both at every corner. The first
+       op-amp's offset (row ``first_opamp_offset``) and the reference
+       amplifier's (rows ``reference_offset`` and
+       ``reference_offset_mismatch``) are printed with mismatch.
    * - 8
      - A 15 uA diode mirror slews the 15 pF DAC gate line for 0.55 us, so
        the DAC is not settled at data-valid.
      - costs wake-up
      - Reference amplifier with tens of uA for the gate line, every line
-       settled to 0.1 % by cycle 10.
-     - ``reference`` bench ``settle_ns``; the dc benches start with every line
-       discharged.
+       settled to 0.1 % before the integrators leave reset.
+     - ``reference`` bench ``settle_ns`` (row ``bias_settling``, 250 ns); the
+       dc benches start with every line discharged.
    * - 9
      - VQH/VQL from a 15 uA ladder with 20 pF settle with 235 to 320 ns.
      - costs wake-up and agreement
      - Ladder of 80 uA or more, time constant at most 50 ns.
-     - ``quantizer`` bench ``span_error_pct`` 250 ns after bias_en (project row
-       ``ladder_settled``, met at tt, open at slow and fast).
+     - ``quantizer`` bench ``span_error_pct`` at reset release (project row
+       ``ladder_settled``).
    * - 10
      - C_S in series with C_g moves the enhancement pole from 0.05 to 0.22.
      - costs margin
@@ -102,7 +104,8 @@ First review
      - 2 ns of a 31.25 ns period is alpha = 0.064, not 0.06.
      - minor
      - alpha = 0.064 at most.
-     - ``quantizer`` bench ``decision_ns`` at slow.
+     - ``quantizer`` bench ``decision_ns`` at every corner (row
+       ``decision_time``).
 
 Second review
 -------------
@@ -130,8 +133,9 @@ Second review
      - The whole-circuit benches print the RMS of X_Q about its mean
        (``xq_ac_rms_v``), which the time-stepped loop puts at 0.125 V with the
        G1 path and 0.074 V without it.
-     - Still open (``g1/agreement`` in ``signoff/pending``). At +0.3 V and tt
-       the transistors give 0.071 V, close to the loop without G1.
+     - Still open (``g1/agreement`` in ``signoff/pending``), since it needs
+       the model. The ``g1_path`` bench now holds the path's gain and pole at
+       every corner.
    * - 3
      - Mismatch is run only at -0.3 V, where offset and gain errors can
        cancel. A sample that passes there can miss at +0.3 V.
@@ -144,9 +148,9 @@ Second review
        is released.
      - costs stability at wake-up
      - Ladder of 80 uA or more, span within 1 % at 250 ns after bias_en.
-     - Already handled: the ladder runs at 120 uA. ``quantizer`` bench
-       ``span_error_pct`` (project row ``ladder_settled``) is 0.58 % at tt
-       and 5.4 % at slow, and gives no value at fast, so the row is open.
+     - The ladder now carries about 480 uA, its span set by vref across
+       three of its units. ``quantizer`` bench ``span_error_pct`` (project
+       row ``ladder_settled``) at reset release, settled and under DAC3.
    * - 5
      - The DWA pointer reads the thermometer code on the edge that changes
        it, so a fast comparator makes it step by the new code.

@@ -11,10 +11,10 @@ G1(s) = sTs/(sTs + 3) into the last integrator.
 
 ```
  vinp/vinn ──R_in──►[first integrator]──x1──►[last integrator]──X_Q──►[quantizer]──t[3:0]──►[logic: DWA,
-                ▲                        R1, C_ff ▲   ▲    ▲ C_g    │     4 StrongARM      │  sequencer,
-                │ DAC1 (NRZ, Ts/2 late)           │   │    └── gp ◄─┤                      │  encoder]──► code, data_valid
-                │                      DAC2a−DAC2b │   └─ R_g ◄─ rp ◄─[enhancement S&H, DAC3] ◄── t, tb
- vref ──►[feedback_dac: reference, DAC1, DAC2, retiming, vcm] ◄──────────────── sel[3:0] ◄───────┘
+                ▲                        R1, C_ff ▲   ▲    ▲ C_g    │  4 StrongARM, ladder  │  sequencer,
+                │ DAC1 (NRZ, Ts/2 late)           │   │    └── gp ◄─┤      taps ──┐         │  encoder]──► code, data_valid
+                │                      DAC2a−DAC2b │   └─ R_g ◄─ rp ◄─[enhancement S&H, DAC3] ◄── t
+ vref ──►[reference: bias, V-to-I, vcm]──►[feedback_dac: DAC1, DAC2, retiming] ◄──── sel[3:0] ◄───┘
  clk, pd ──►[clocking: clock gate, S&H phases, logic buffers (kit cells)]
 ```
 
@@ -25,47 +25,74 @@ failure met so far in [doc/notes](doc/notes).
 ## Results
 
 Every figure below comes from the schematic (transistor level, with junction
-areas and estimated wire loads), from the run named beside it. Nothing is drawn
-or extracted yet, and the Python model is not built yet.
-
-The run is `make test` (`signoff run signoff/praxel.toml`, its report in
-`build/signoff/praxel/report.json`). The whole-circuit benches start from
-power-down with every bias line and rail discharged, release `pd` at 400 ns,
-and measure over the 128 clock cycles after `data_valid`.
+areas and estimated wire loads) in `signoff run signoff/praxel.toml` of the
+committed design (fixed seeds, so `make test` repeats them; its report is
+`build/signoff/praxel/report.json`).
+Nothing is drawn or extracted yet, and the Python model is not built yet.
+The whole-circuit benches start from power-down with every bias line and
+rail discharged, release `pd` at 400 ns, and measure over the 128 cycles
+after `data_valid`. The mismatch samples are three fixed seeds a corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| sine_typical, fitted amplitude error at -3 dBFS, 250 kHz | ≤ 2 % | 1.18 % | | | met |
-| dc_positive, error at +0.3 V | ≤ 2 % | 0.00 % | 1.95 % | 0.78 % | met |
-| dc_negative, error at -0.3 V | ≤ 2 % | 0.39 % | 1.95 % | 10.9 % | open at fast |
-| dc_offsets, -0.3 V, 3 mismatch samples at tt | ≤ 2 % | 0.78 % worst | | | met |
-| dc_offsets_positive (ours), +0.3 V, 3 samples at tt | ≤ 2 % | 1.17 % worst | | | met |
-| wakeup, `pd` release to `data_valid` | ≤ 1000 ns | 617 ns | 617 ns | 617 ns | met |
-| wakeup_stretch | ≤ 500 ns | 617 ns | 617 ns | 617 ns | stretch, missed |
-| power while converting | ≤ 4.2 mW | 2.93 mW | (2.03 mW) | (3.92 mW) | met |
-| powerdown_current | ≤ 5 uA | | | 1.54 uA | met |
-| pm_first, first op-amp in its loaded loop | ≥ 55° | 74.3° | 78.7° | 70.0° | met |
-| pm_last, last op-amp in its loaded loop | ≥ 55° | 69.4° | 70.2° | 68.6° | met (schematic) |
-| cm_pm_first | ≥ 45° | 75.6° | 75.7° | 75.2° | met |
-| cm_pm_last | ≥ 45° | 51.4° | 47.4° | 53.6° | met (schematic) |
-| pm_reference | ≥ 45° | 53.5° | 57.2° | 56.4° | met |
+| sine_typical, fitted amplitude error at -3 dBFS, 250 kHz | ≤ 2 % | 1.03 % | | | met |
+| dc_positive, error at +0.3 V | ≤ 2 % | 0.39 % | 0.39 % | 0.78 % | met |
+| dc_negative, error at -0.3 V | ≤ 2 % | 0.39 % | 0.00 % | 0.39 % | met |
+| dc_offsets, -0.3 V, worst of 3 mismatch samples | ≤ 2 % | 0.78 % | 0.78 % | 1.56 % | met |
+| dc_offsets_positive (ours), +0.3 V, worst of 3 samples | ≤ 2 % | 1.17 % | 0.78 % | 1.17 % | met |
+| wakeup, `pd` release to `data_valid` | ≤ 1000 ns | 804 ns | 804 ns | 804 ns | met |
+| wakeup_stretch | ≤ 500 ns | 804 ns | 804 ns | 804 ns | stretch, missed |
+| power while converting | ≤ 4.2 mW | 3.55 mW | (2.65 mW) | (4.64 mW) | met |
+| powerdown_current | ≤ 5 uA | (1.10 uA) | (0.92 uA) | 3.78 uA | met |
+| pm_first, first op-amp in its loaded loop | ≥ 55° | 74.9° | 79.0° | 71.0° | met |
+| pm_last, last op-amp in its loaded loop | ≥ 55° | 74.2° | 74.9° | 73.7° | met (schematic) |
+| cm_pm_first | ≥ 45° | 83.6° | 85.5° | 82.0° | met |
+| cm_pm_last | ≥ 45° | 61.9° | 64.8° | 60.4° | met (schematic) |
+| pm_reference | ≥ 45° | 56.3° | 60.2° | 58.7° | met |
+| pm_sink_line | ≥ 45° | 56.3° | 53.6° | 60.5° | met |
+| pm_ladder | ≥ 45° | 68.7° | 64.2° | 78.1° | met |
 | logic_checks, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| virtual_ground_cm (ours) | ≤ 50 mV | 0.36 mV | 2.33 mV | 1.76 mV | met |
-| track_switch (ours) | ≤ 1.5 kOhm | 0.55 | 1.15 | 0.37 | met |
-| bank_overlap, track_after_fall (ours) | ≥ 100 ps, 0 to 2 ns | met at every corner | | | met |
-| ladder_settled, decision_time (ours) | ≤ 1 %, ≤ 2 ns | 0.58 %, 0.65 ns | 5.4 %, 1.19 ns | no value | open |
 | sndr, enhancement, agreement (model) | | | | | open, model not built |
 | flow_routing, flow_setup, flow_hold | | | | | open, flow not built |
 
-The loop also prints, at tt, an X_Q peak of 0.48 V differential on the sine
-(the plan's bound is 0.55 V) and 0.38 V on the DC inputs. At slow, X_Q
-saturates briefly after reset release (1.06 V peak), which is where the DC
-errors of 1.95 % come from.
+Rows of our own, each covering a fault of a review (doc/design_review.rst):
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| select_errors in the whole circuit, select_path bench | 0 | 0 | 0 | 0 | met |
+| code_errors against the ideal thresholds, outside 30 mV | 0 | 0 | 0 | 0 | met |
+| peak \|X_Q\| from reset release, ±0.3 V | ≤ 0.55 V | 0.48 V | 0.45 V | 0.52 V | met |
+| first and last integrator output common mode against vcm | ≤ 20 mV | 2.5, 5.6 mV | 5.5, 11.5 mV | 4.1, 8.6 mV | met |
+| vcm against vdd/2, converting | ≤ 1 % | 0.33 % | 0.49 % | 0.00 % | met |
+| last virtual ground against vcm | ≤ 50 mV | 1.1 mV | 1.5 mV | 1.6 mV | met |
+| input current in power-down | ≤ 0.1 uA | 0.004 uA | 0.001 uA | 0.13 uA | open at fast |
+| integrator_wake: settle from bias_en, X_Q common mode at release | ≤ 437.5 ns, ≤ 20 mV | 171 ns, 5.6 mV | 437 ns, 22.8 mV | 127 ns, 8.8 mV | open at slow |
+| threshold error, hysteresis, decision at 5 mV | ≤ 20 mV, 5 mV, 2 ns | 3.0 mV, 1 mV, 0.67 ns | 1.8 mV, 1 mV, 1.28 ns | 3.3 mV, 1 mV, 0.48 ns | met |
+| ladder span at release, settled and under every DAC3 code | ≤ 1 % | 0.64 % | 0.58 % | 1.32 % | open at fast |
+| comparator offset sigma, 4 samples | ≤ 15 mV | | | | open |
+| sampler hold error | ≤ 10 mV | 4.3 mV | 7.0 mV | 7.4 mV | met |
+| DAC3 current between ladder taps | ≤ 0.1 uA | 0.001 uA | 0.000 uA | 0.019 uA | met |
+| G1 path gain, pole (g1_path) | 0.95 to 1.05, 0.04 to 0.24 | 0.956, 0.157 | 0.966, 0.195 | 0.962, 0.156 | met |
+| reference offset, systematic | ±1 mV | -0.22 mV | -0.34 mV | -0.23 mV | met |
+| reference offset with mismatch, DAC1 element matching, vcm while waking | | | | | open |
+| bias lines settled from bias_en | ≤ 250 ns | 217 ns | 230 ns | 213 ns | met |
+| duty cycling: 1 us power-down mid-conversion, DC error and second wake-up | ≤ 2 %, ≤ 1000 ns | 0.00 %, 797 ns | | | met |
+| overload recovery from 0.7 V to -0.3 V | ≤ 32 cycles | 12 cycles | | | met |
+
+Figures in parentheses are printed but not judged there. The rows still open
+stand in `signoff/pending` with their reasons. The crossings of the operating
+ranges (`make crossings`), the duty-cycling and overload benches at slow and
+fast (`make duty-corners`) and the 2048-cycle sine record (`make long-sine`)
+are built but have not been run yet, so no page of their results is in
+`doc/`.
 
 ![codes and X_Q of the sine at tt](doc/sine_tt.png)
 
 The plot is the sine bench at tt from the same run, drawn by
-`scripts/plot_bitstream.py`.
+`scripts/plot_bitstream.py`. Note that X_Q leaves zero at cycle 8, when the
+sample-and-hold banks start to drive the G1 path while the integrators are
+still in reset, so the last integrator leaves reset with about 0.35 V on C_F
+(doc/notes/top-g1-before-release.md).
 
 ## Using it
 
@@ -75,6 +102,12 @@ Two commands do all set-up and checking:
 |---|---|
 | `make sine` | builds the logic, runs the whole circuit at typical with a 250 kHz -3 dBFS sine through `signoff sim`, and plots its codes and X_Q to `doc/sine_tt.png` |
 | `make test` | builds the logic, runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+Longer runs outside CI write a page each to `doc/`: `make crossings` (the
+DC benches at six crossings of process, supply, temperature and passives),
+`make duty-corners` (duty cycling and overload at slow and fast) and `make
+long-sine` (2048 cycles of a sine at typical beside the ideal loop, about 100
+CPU-minutes).
 
 The project needs these tools on the PATH: `signoff` (the sign-off command
 that judges every row), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
@@ -87,26 +120,35 @@ Icarus Verilog, and Python 3 with the packages of `requirements.txt`.
 
 ## CPU time
 
-Each whole-circuit transient (5.1 us, 163 clock cycles, 11 nodes saved) took
-441 to 500 s of ngspice analysis time in the `make test` run, with eight
-running at once. Run alone on one thread, the sine and dc_positive benches at
-tt took 455 and 454 CPU-seconds (`/usr/bin/time` around
-`signoff sim signoff/praxel.toml BENCH --corner tt`). The plan's budget is
-360 s, so this is about a quarter over budget. The first 1.3 us of the dc bench took 11,753
-time points, about 280 a clock cycle against the plan's 110. What was tried:
+The figures are ngspice's analysis time in the `signoff run` named under
+Results, with eight runs at once on 8 cores.
 
-| Change | Effect on the 1.3 us run |
+| Bench | Runs | CPU each |
+|---|---|---|
+| dc_positive, dc_negative (5.3 us, 3 corners and 3 mismatch samples a corner) | 24 | 386 to 450 s |
+| sine (5.3 us, tt) | 1 | 433 s |
+| duty_cycle (7.6 us, tt) | 1 | 527 s |
+| overload (5.7 us, tt) | 1 | 421 s |
+| quantizer (3 corners and 4 mismatch samples at tt, reltol 1e-4) | 7 | about 510 to 850 s |
+| every other bench | | under 90 s |
+
+The 27 whole-circuit transients took 188 CPU-minutes, and the whole run about
+275, against budgets of 5 CPU-minutes a transient and 180 CPU-minutes for the
+run. On 8 cores the run takes about 45 minutes; on 2 cores it would not fit in
+CI's 120 minutes. The overrun is listed in `signoff/pending`. What was tried on
+the whole-circuit transient, each on a full dc_positive run at tt:
+
+| Change | Effect |
 |---|---|
-| reltol from 1e-4 to ngspice's default 1e-3 | time points halved, kept |
-| KLU solver (`.option klu` in the whole-circuit deck only) | 20 % less CPU, kept |
-| trtol = 20 | no change |
-| trapezoidal integration instead of Gear | 22 % less CPU, not kept: not run at slow and fast |
+| reltol from 1e-4 to ngspice's default 1e-3 (earlier) | time points halved, kept |
+| KLU solver (`.option klu`, whole-circuit decks only) | 20 % less CPU, kept |
+| maximum step 2 ns instead of 1 ns | no change |
+| trapezoidal integration | 25 % less CPU, but stopped on a time step with chgtol 3e-14 |
+| chgtol 30 fC, 50 fC, 100 fC (default 10 fC) | 29, 34 and 33 % less CPU, same codes; with the earlier comparators 100 fC gave wrong codes, so 100 fC is kept with `code_errors` watched |
 
-The whole `.ci/run` (unit tests, then `make test`) took 1114 s on 8 cores on a
-clean clone; its CPU time is
-about 13 whole-circuit transients of 7.5 minutes (about 100 CPU-minutes) plus
-the block benches and faults, within the plan's 150 CPU-minutes. On a 2-core
-machine that is about an hour.
+The rest of the cost is the new comparators' rppd arms and DAC3's switches
+(more devices a time point) and the 7 runs of the quantizer bench, whose
+threshold search needs reltol 1e-4.
 
 ## Layout of the project
 
@@ -114,8 +156,9 @@ machine that is about an hour.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the op-amp, and the top level `praxel.spice` |
 | `benches/` | ngspice testbenches, one a bench of `signoff/praxel.toml` |
-| `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
+| `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
 | `model/` | the loop coefficients and a time-stepped loop in Python |
-| `scripts/` | measurements of the whole-circuit benches and the plot |
+| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages and the plot |
+| `crossings/` | the configuration of the runs outside CI (crossings, duty cycling at slow and fast, the long sine) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |

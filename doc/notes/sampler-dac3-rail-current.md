@@ -12,7 +12,11 @@ The sampler bench sweeps the code at DC and prints the current out of vqh. With 
 | slow | 11.0 uA | 8.2 uA | 0 |
 | fast | 13.6 uA | 10.2 uA | 0 |
 
-Not fixed yet. Any resistive mix of two rails passes DC between them, so DAC3 needs a source at each of its five levels.
-The simplest is to select the level from the ladder itself: vqh, tap2, middle, tapm2 and vql are vcm + 0.1 c for c = 2 to -2. Four 2:1 transmission-gate muxes a side, driven by t and tb, pick one tap, and one R_g chain of four 3.9 kOhm units in series runs from it to rp. No DC flows, the level is exactly the quantizer's, and one chain has a sixteenth of the rppd area of four parallel units, so rp loses most of its unit capacitance.
-This needs the quantizer to bring tap2, middle and tapm2 out as ports. Splitting C_S into one piece a unit with its own rp node was also considered: it has no DC path but each piece is charged to a rail and then returned to X_Q every period, which draws about 13 uA of switched current from vqh that depends on X_Q.
-Run: `signoff sim signoff/praxel.toml sampler --corner CORNER` (schematic).
+## Fix
+
+DAC3 now selects the level from the ladder itself: vqh, tap2, middle, tapm2 and vql are vcm + 0.1 c for c = 2 to -2, and the quantizer brings them out. Each level reaches d3p (or d3n) through two transmission gates in series, driven by t and its neighbour, so every code sees the same resistance and a thermometer code selects exactly one level. The R_g units became one chain of four 3.5 kOhm units a side from d3p to rp, which with the two switches makes the same 15.6 kOhm. No DC flows from one tap to another: the sampler bench gives dac3_rail_ua = 0.001 at tt, and g1_path still gives a gain of 0.956 and a pole of 0.157 (schematic).
+
+The switch gates first loaded the comparators' latches so much that the decision time to 90 % of t rose from 0.7 to 1.9 ns at tt. Each t now drives one small inverter pair in the sampler, which drives the gates.
+
+The ladder's span then moved with the swinging code instead: with codes changing every cycle the switched charge of the G1 network draws about 5 uA on average from vqh to vql, 1.15 % of the span at tt. The quantizer keeps its 0.7 % trim, which centres the span over that load.
+Run: `signoff sim signoff/praxel.toml sampler --corner CORNER` and `g1_path` (schematic).

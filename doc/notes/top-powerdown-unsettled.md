@@ -19,3 +19,10 @@ reset joined the two sides, so the 0.3 V input drove 0.23 uA through R_in, R1
 and the reset switches. That short now also needs bias_en. In the dc_positive
 run at tt after both changes (signoff sim, schematic) the supply current in
 power-down was 1.13 uA and the input's sense node gave 0.01 uA.
+
+The new quantizer then reopened it. Each comparator joins X_Q to the ladder
+taps through rppd arms, so with X_Q held at the input level in power-down a
+0.3 V input drove 7 to 9 uA through the arms and the ladder from xqp to xqn.
+The last integrator's reset switches now also need bias_en, so X_Q and the
+ladder float together in power-down. dc_positive at fast then gave 0.13 uA
+from the input's sense node, just over the 0.1 uA row, which stays open.

@@ -10,3 +10,7 @@ The regenerative NMOS pair is 1 x 0.13 um, about 15 mV sigma between the two dev
 
 Not fixed yet. The next things to try are arms of several wider units in series (the sheet term falls as the square root of their number), a longer regenerative pair, and a larger input pair, each checked against the lag that the extra capacitance adds at the gates.
 Run: `signoff sim signoff/praxel.toml quantizer --corner tt --samples 4 -j 2` (schematic).
+
+With DAC3's switch drivers in the sampler (the latches now see one small
+inverter) the `make test` run on a clean clone gave 13.6 mV sigma over the four
+samples at tt, within the 15 mV row, with little margin.

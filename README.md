@@ -134,7 +134,7 @@ Results, with eight runs at once on 8 cores.
 
 The 27 whole-circuit transients took 188 CPU-minutes, and the whole run about
 275, against budgets of 5 CPU-minutes a transient and 180 CPU-minutes for the
-run. On 8 cores the run takes about 45 minutes; on 2 cores it would not fit in
+run. On 8 cores `.ci/run` took 57 minutes on a clean clone (the spec group 3383 s); on 2 cores it would not fit in
 CI's 120 minutes. The overrun is listed in `signoff/pending`. What was tried on
 the whole-circuit transient, each on a full dc_positive run at tt:
 

@@ -24,12 +24,5 @@ meas tran sleep_current avg current from=2.5u to=2.74u
 let sleep_current_ua = sleep_current * 1e6
 print sleep_current_ua
 
-let xq = v(xdut.xqp) - v(xdut.xqn)
-let clkq = v(xdut.clkq)
-let reset = v(xdut.reset)
-let sel0 = v(xdut.xdac.p0)
-let sel1 = v(xdut.xdac.p1)
-let sel2 = v(xdut.xdac.p2)
-let sel3 = v(xdut.xdac.p3)
-wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq clkq reset sel0 sel1 sel2 sel3
+.include whole_circuit_waveforms.spice
 .endc

@@ -22,11 +22,5 @@ meas tran xq_low min xq from=1.2u to=3.2u
 let x1_overload_peak_v = max(abs(x1_high), abs(x1_low))
 let xq_overload_peak_v = max(abs(xq_high), abs(xq_low))
 print x1_overload_peak_v xq_overload_peak_v
-let clkq = v(xdut.clkq)
-let reset = v(xdut.reset)
-let sel0 = v(xdut.xdac.p0)
-let sel1 = v(xdut.xdac.p1)
-let sel2 = v(xdut.xdac.p2)
-let sel3 = v(xdut.xdac.p3)
-wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq clkq reset sel0 sel1 sel2 sel3
+.include whole_circuit_waveforms.spice
 .endc

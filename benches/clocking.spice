@@ -8,10 +8,11 @@ rclock clk_source clk 50
 vpowerdown pd 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 vbias lbias 0 pwl(0 0 170n 0 170.1n {vdd})
 vrun lrun 0 pwl(0 0 410n 0 410.1n {vdd})
+vrelease lreset_n 0 pwl(0 0 453.3n 0 453.4n {vdd})
 vlow low 0 0
 
 xclock clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
-+ lbias low lrun low low low low
++ lbias lreset_n lrun low low low low
 + bias_en bias_enb reset resetb sel0 sel1 sel2 sel3 vdd vss clocking
 
 * loads: sample-and-hold switch gates, comparator clocks, flip-flops

@@ -32,7 +32,7 @@ xfirst vinp vinn x1p x1n vg1p vg1n vcm ibo1 reset resetb bias_en bias_enb vdd 0 
 xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd 0 last_integrator
 
-* both sample-and-hold banks track X_Q and neither drives, as until run rises
+* both sample-and-hold banks track X_Q and neither drives, as in reset
 xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 
@@ -60,6 +60,12 @@ let x1_cm_error_mv = abs(x1_error_release)*1e3
 let xq_cm_error_mv = abs(xq_error_release)*1e3
 echo "x1_cm_error_mv = $&x1_cm_error_mv"
 echo "xq_cm_error_mv = $&xq_cm_error_mv"
+
+* X_Q in reset, which the loop starts from
+let xq_difference = v(xqp)-v(xqn)
+meas tran xq_difference_release find xq_difference at=532n
+let xq_release_mv = abs(xq_difference_release)*1e3
+echo "xq_release_mv = $&xq_release_mv"
 
 * integrating after release: +0.3 V into 2 x 20 kOhm and 2 pF makes x1 fall
 * at 7.5 V/us at tt

@@ -11,7 +11,7 @@ set wr_vecnames
 * The control lines cannot read .param, so the pd-current window and the run
 * length below assume the release at 400 ns; the wake time is measured from
 * pd itself.
-tran 0.1n 5.3u 0 1n
+tran 0.1n 5.22u 0 1n
 rusage time
 
 * power-down, from the supplies and from the input's sense node
@@ -60,11 +60,5 @@ let xq_cm_error_mv = abs(xq_cm_average) * 1e3
 let vcm_error_pct = abs(vcm_average) / (v(vdd)[0] / 2) * 100
 print vg_cm_error_mv vg2_cm_error_mv x1_cm_error_mv xq_cm_error_mv vcm_error_pct
 
-let clkq = v(xdut.clkq)
-let reset = v(xdut.reset)
-let sel0 = v(xdut.xdac.p0)
-let sel1 = v(xdut.xdac.p1)
-let sel2 = v(xdut.xdac.p2)
-let sel3 = v(xdut.xdac.p3)
-wrdata bits.txt v(clk) v(pd) v(data_valid) v(code2) v(code1) v(code0) xq clkq reset sel0 sel1 sel2 sel3
+.include whole_circuit_waveforms.spice
 .endc

@@ -21,21 +21,23 @@ xclkq clkq gatedq vdd vss sg13g2_dlygate4sd3_1
 * while it is low, each through a NOR with a delayed copy, so one bank lets go
 * of the G1 network before the other takes it. A bank tracks in the low half
 * period before it drives, and stops at the rising edge.
-* Until run rises both banks track and neither drives. A bank left holding
-* 0 V from power-down and then switched onto X_Q pulled the last op-amp's
-* outputs and, through its reset switches, its inputs below the input pair's
-* range, and it latched there.
+* Until the integrators leave reset both banks track and neither drives. A
+* bank left holding 0 V from power-down and then switched onto X_Q pulled the
+* last op-amp's outputs and, through its reset switches, its inputs below the
+* input pair's range, and it latched there. Driving the G1 network from run
+* on, eight cycles before the release, moved X_Q through the reset switches
+* while the quantizer clock was already running.
 xtoggle qa qb clkg qb bias_en vdd vss sg13g2_dfrbp_1
-xrunb runb lrun vdd vss sg13g2_inv_1
+xreleaseb releaseb lreset_n vdd vss sg13g2_inv_1
 xdelaya qad qa vdd vss sg13g2_dlygate4sd1_1
 xdelayb qbd qb vdd vss sg13g2_dlygate4sd1_1
-xdrva drva qb qbd runb vdd vss sg13g2_nor3_1
-xdrvb drvb qa qad runb vdd vss sg13g2_nor3_1
+xdrva drva qb qbd releaseb vdd vss sg13g2_nor3_1
+xdrvb drvb qa qad releaseb vdd vss sg13g2_nor3_1
 xdrvab drvab drva vdd vss sg13g2_inv_1
 xdrvbb drvbb drvb vdd vss sg13g2_inv_1
-xtrka trka qa clkg lrun vdd vss sg13g2_o21ai_1
+xtrka trka qa clkg lreset_n vdd vss sg13g2_o21ai_1
 xtrkab trkab trka vdd vss sg13g2_inv_1
-xtrkb trkb qb clkg lrun vdd vss sg13g2_o21ai_1
+xtrkb trkb qb clkg lreset_n vdd vss sg13g2_o21ai_1
 xtrkbb trkbb trkb vdd vss sg13g2_inv_1
 
 * logic outputs to the analog blocks

@@ -13,10 +13,18 @@ xc1n vgn x1n cap_cmim w=36.5u l=36.5u
 
 * reset switches
 * L = 1 um keeps 0.15 V of overdrive on the NMOS at mid-rail at ss, 0 C.
-xresetnp vgp reset x1p vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xresetpp vgp resetb x1p vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xresetnn vgn reset x1n vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xresetpn vgn resetb x1n vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* A second pair on bias_en opens them in power-down, so that x1 floats there.
+* Closed, they tied the input's sense node to x1, and at fast, 100 C the
+* leakage of the op-amp's output stage, DAC2 and the last integrator on x1
+* drew 0.13 uA from it.
+xresetnp vgp reset resetp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xresetpp vgp resetb resetp vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xresetnn vgn reset resetn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xresetpn vgn resetb resetn vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetnp resetp bias_en x1p vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpp resetp bias_enb x1p vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xawakeresetnn resetn bias_en x1n vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpn resetn bias_enb x1n vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 xamp vgp vgn x1p x1n vcm ib bias_en bias_enb vdd vss opamp
 

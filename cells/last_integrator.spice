@@ -45,37 +45,22 @@ xrgn1 rgn1 rgn2 vss rppd w=0.5u l=6.7u b=0
 xrgn2 rgn2 rgn3 vss rppd w=0.5u l=6.7u b=0
 xrgn3 rgn3 rn vss rppd w=0.5u l=6.7u b=0
 
-* common-mode anchor
-* While reset is high (power-down included) both virtual grounds sit at the
-* common mode of x1, which rests at the input level in power-down and at vcm
-* once the first op-amp runs. With its inputs free, the last op-amp sank to
-* vss in power-down or fell there while its bias came up, and with the reset
-* switches closed it stayed latched below the input pair's range. The short
-* between the two keeps x1's difference off the inputs. It opens in
-* power-down, since through R_in, both R1 and the reset switches it drew
-* 0.23 uA from the input's sense node while the modulator slept.
-xanchornp x1p reset vgp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xanchorpp x1p resetb vgp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xanchornn x1n reset vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xanchorpn x1n resetb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xshortn vgp reset shorted vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xshortp vgp resetb shorted vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xawaken shorted bias_en vgn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xawakep shorted bias_enb vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
 * reset switches
-* Small, because C_F is only 0.25 pF. L = 1 um keeps the overdrive at slow.
-* They also open in power-down, through a second pair on bias_en, so that X_Q
-* floats there: the quantizer's arms and ladder join xqp to xqn, and with X_Q
-* held at the input level they drew 8 uA from the input's sense node.
-xresetnp vgp reset resetp vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetpp vgp resetb resetp vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetnn vgn reset resetn vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xresetpn vgn resetb resetn vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xawakeresetnp resetp bias_en xqp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xawakeresetpp resetp bias_enb xqp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xawakeresetnn resetn bias_en xqn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xawakeresetpn resetn bias_enb xqn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* In reset the op-amp closes its own loop through C_F's switches, so X_Q
+* starts from vg2 and the input common mode follows the CMFB. The 0.5/1 um
+* switches left 0.27 V on X_Q at slow, where a TG at mid-rail on 1.08 V has
+* little overdrive, and 2/0.5 um with a 4/0.5 um PMOS leave 20 mV.
+* A second pair on bias_en opens them in power-down, so that X_Q floats
+* there: the quantizer's arms and ladder join xqp to xqn, and with X_Q held
+* at the input level they drew 8 uA from the input's sense node.
+xresetnp vgp reset resetp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xresetpp vgp resetb resetp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xresetnn vgn reset resetn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xresetpn vgn resetb resetn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xawakeresetnp resetp bias_en xqp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpp resetp bias_enb xqp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xawakeresetnn resetn bias_en xqn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpn resetn bias_enb xqn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss opamp
 + input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18

@@ -73,8 +73,9 @@ t_n + Ts/2        the logic takes t[n]: the code, sel[n] and the DWA pointer
 
 The banks swap every cycle. A bank tracks from the falling edge until the next
 rising edge, drives G1 for one period, then idles for half a period. Until
-``run`` rises both banks track X_Q and neither drives, so no bank reaches X_Q
-holding a stale voltage when the loop starts.
+``reset_n`` rises both banks track X_Q and neither drives, so no bank reaches
+X_Q holding a stale voltage when the loop starts, and no G1 charge reaches the
+last integrator while it is held in reset.
 
 The selects leave flip-flops in the logic, so each changes at most once a
 period and never follows the comparators as they resolve one after another.
@@ -90,14 +91,18 @@ reset, and the bias lines and the ladder have 14 cycles (437.5 ns) from
 ``bias_en`` to settle. Every logic output is low in power-down, so ``reset_n``
 is active low.
 
-In power-down every signal node of the integrators rests at the input level:
-the first integrator's through R_in and its reset switches, and the last
-integrator's through a switch from x1 to its virtual grounds that is closed
-while ``bias_en`` is low. The op-amps' NMOS bias lines are held at vss. Both
-conditions keep the input pairs inside their range while the op-amps wake with
-the reset switches closed, which is where they otherwise latch. The switch
-that shorts the last op-amp's inputs in reset also needs ``bias_en``, so that
-no current flows from one input to the other while the modulator sleeps.
+In power-down the integrators' reset switches are open as well as their
+bias, through a second switch in series on ``bias_en``, so x1, X_Q and both
+last virtual grounds float. Only R_in, C1 and the first op-amp's input gates
+and DAC1's switches hang on the input's sense node, which then gives under
+0.1 uA at fast and 100 C. The op-amps' NMOS bias lines are held at vss.
+
+In reset each op-amp closes its own loop through the switches across its
+integrating capacitor, so the input common mode follows the CMFB and X_Q
+starts from the last op-amp's own offset plus the drop that R1's current makes
+across the switches (about 20 mV at slow with a 0.3 V input). The reset
+switches are transmission gates of 2/0.5 um and 4/0.5 um, because on 1.08 V at
+slow a gate at mid-rail has little overdrive.
 
 Each op-amp's first-stage load is a fixed part and 20 uA from the CMFB. The
 fixed part mirrors one tail unit through two copies of the input devices, one

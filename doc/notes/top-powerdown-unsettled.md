@@ -26,3 +26,11 @@ taps through rppd arms, so with X_Q held at the input level in power-down a
 The last integrator's reset switches now also need bias_en, so X_Q and the
 ladder float together in power-down. dc_positive at fast then gave 0.13 uA
 from the input's sense node, just over the 0.1 uA row, which stays open.
+
+A short power-down run at fast (the first 390 ns of dc_positive) found where
+that current went: both input sides fed about 0.11 uA into vg1, across the
+first integrator's reset switches into x1, and from there into the leakage of
+the first op-amp's output stage, DAC2 and the last integrator's devices. With
+the first integrator's reset switches removed the input gave 0.018 uA. Those
+switches now also pass a second pair on bias_en, as in the last integrator, so
+x1 floats in power-down.

@@ -77,17 +77,7 @@ xawakeresetpp resetp bias_enb xqp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=
 xawakeresetnn resetn bias_en xqn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xawakeresetpn resetn bias_enb xqn vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss opamp
+xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss nb ns tail fp fn cm opamp_core
 + input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18
 + miller_side=14u nulling_length=2u sense_length=1u
-
-* wiring
-cvgp vgp vss 3f
-cvgn vgn vss 3f
-cxqp xqp vss 10f
-cxqn xqn vss 10f
-crp rp vss 5f
-crn rn vss 5f
-cgp gp vss 3f
-cgn gn vss 3f
 .ends last_integrator

@@ -7,6 +7,30 @@
 + input_width=120u input_length=2u input_fingers=12 tail_units=6 sink_units=11
 + miller_side=28u nulling_length=3u sense_length=0.5u
 
+* The devices are in opamp_core, which the drawn last integrator uses alone
+* since its extraction brings its own wiring. This wrapper adds the
+* estimated wire loads for the first integrator, which is not drawn.
+xcore inp inn outp outn vcm ib bias_en bias_enb vdd vss nb ns tail fp fn cm opamp_core
++ input_width={input_width} input_length={input_length} input_fingers={input_fingers}
++ tail_units={tail_units} sink_units={sink_units} miller_side={miller_side}
++ nulling_length={nulling_length} sense_length={sense_length}
+
+* wiring
+cib ib vss 10f
+cnb nb vss 10f
+cns ns vss 10f
+ctail tail vss 5f
+cfp fp vss 5f
+cfn fn vss 5f
+coutp outp vss 10f
+coutn outn vss 10f
+ccm cm vss 5f
+.ends opamp
+
+.subckt opamp_core inp inn outp outn vcm ib bias_en bias_enb vdd vss nb ns tail fp fn cm
++ input_width=120u input_length=2u input_fingers=12 tail_units=6 sink_units=11
++ miller_side=28u nulling_length=3u sense_length=0.5u
+
 * bias from ib
 * In power-down ib is pulled to vdd, which turns off the diode and every
 * mirror of it.
@@ -14,8 +38,6 @@ xbias ib ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps
 xpu ib bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbias2 nb ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xnb nb nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10.76u
-cib ib vss 10f
-cnb nb vss 10f
 
 * Both NMOS bias lines start from vss. A tail line left floating high turned
 * the CMFB tails on hard at wake-up and shut the output stage off, and a slow,
@@ -30,7 +52,6 @@ xparkns ns bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 * common mode reach the tail through the sinks' gate-drain capacitance.
 xbias3 ns ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xns ns ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-cns ns vss 10f
 
 * power-down switches of the NMOS sources
 * Minimum length for low leakage.
@@ -53,7 +74,6 @@ xinn fp inn tail vss sg13_lv_nmos w={input_width} l={input_length} ng={input_fin
 + pd={input_width+input_fingers*0.38u}
 + ps={2*(input_width/input_fingers*(2+(input_fingers-2)/2)+0.68u+(input_fingers-2)*0.19u)}
 xtail tail nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 m={tail_units} ad=1.9p as=1.9p pd=10.76u ps=10.76u
-ctail tail vss 5f
 
 * first-stage loads
 * Each load is a fixed part and 20 uA from the CMFB. The fixed part mirrors
@@ -80,8 +100,6 @@ xloadp fp fixed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p 
 xloadn fn fixed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={tail_units-2} ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcmfbp fp cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcmfbn fn cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-cfp fp vss 5f
-cfn fn vss 5f
 
 * The first-stage outputs are held at vdd in power-down. Left floating, they
 * sit low enough for the wide output devices to leak microamps into the
@@ -96,8 +114,6 @@ xoutp outp fp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={2*sink_units} ad=2.72p as
 xoutn outn fn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m={2*sink_units} ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsinkp outp ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xsinkn outn ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8p pd=20.76u ps=41.36u
-coutp outp vss 10f
-coutn outn vss 10f
 
 * Miller compensation
 * The nulling resistor is about 1/gm of the output stage.
@@ -120,5 +136,4 @@ xtailb tb nb s1 vss sg13_lv_nmos w=10u l=1u ng=1 ad=1.9p as=1.9p pd=10.76u ps=10
 * common mode 10 mV high.
 xcmreference cmreference cmreference vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcm cm cm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-ccm cm vss 5f
-.ends opamp
+.ends opamp_core

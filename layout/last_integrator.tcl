@@ -1,0 +1,412 @@
+# Last integrator of Praxel, drawn from the kit's device generators
+
+drc off
+units microns
+snap internal
+locking disable
+load last_integrator -force
+set folder build/layout
+
+# track pitch, via pad and channel gap
+set pitch 0.6
+set pad 0.3
+set gap 0.8
+set nets {}
+set widest 0
+set tracks [dict create]
+set made [dict create]
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
+        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via {layer x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Magic names the generated cell itself, so each device is made once per
+# size and then placed by its origin.
+proc device {generator name x y args} {
+    global made
+    set key "$generator $args"
+    if {![dict exists $made $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$generator $name {*}$args
+        select cell $name
+        dict set made $key [instance list celldef $name]
+        delete
+    }
+    box 0 0 0 0
+    getcell [dict get $made $key] child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    select cell $name
+    set extent [box values]
+    select clear
+    return $extent
+}
+
+# units: n and p MOS, r rppd bars, c MIM units
+# n/p: w l nf even-strip odd-strip gate; r: w l top bottom; c: side top bottom
+proc unit_size {unit} {
+    lassign $unit kind w l nf
+    switch $kind {
+        n {return [list [expr {$nf * ($l + 0.38) + 0.3}] [expr {$w + 0.7}] 0.5]}
+        p {return [list [expr {$nf * ($l + 0.38) + 0.92}] [expr {$w + 0.7}] 0.0]}
+        r {return [list $w [expr {$l + 0.86}] 0.48]}
+        c {return [list [expr {$w + 1.2}] [expr {$w + 4.8}] 2.0]}
+    }
+}
+
+set partner {x1p x1n vgp vgn xqp xqn fp fn zp zn ta tb resetp resetn gp gn rp rn d3p d3n}
+set partner [dict create {*}$partner {*}[lreverse $partner]]
+
+proc swap_net {net} {
+    global partner
+    if {[dict exists $partner $net]} {return [dict get $partner $net]}
+    return [string map {P N} $net]
+}
+
+# The right half is the left half seen in a mirror, with p and n exchanged.
+proc mirrored {left {centre {}}} {
+    set right {}
+    foreach unit [lreverse $left] {
+        set count [expr {[lindex $unit 0] in {n p} ? 3 : 2}]
+        set head [lrange $unit 0 end-$count]
+        set nets [lmap net [lrange $unit end-[expr {$count - 1}] end] {swap_net $net}]
+        if {$count == 3 && [lindex $unit 3] % 2} {
+            set nets [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]
+        }
+        lappend right [concat $head $nets]
+    }
+    return [concat $left $centre $right]
+}
+
+# resistor chain: bar i meets bar i + 1 at the top for even i, else at the bottom
+proc chain {w l count first last prefix} {
+    set bars {}
+    for {set i 0} {$i < $count} {incr i} {
+        set after [expr {$i == $count - 1 ? $last : "_$prefix$i"}]
+        set before [expr {$i == 0 ? $first : "_$prefix[expr {$i - 1}]"}]
+        if {$i % 2} {
+            lappend bars [list r $w $l $before $after]
+        } else {
+            lappend bars [list r $w $l $after $before]
+        }
+    }
+    return $bars
+}
+
+# place a row of units and wire its terminals to tracks above and below
+proc row {name units start} {
+    global pitch pad gap nets tracks
+    set total 0
+    set height 0
+    set previous {}
+    foreach unit $units {
+        lassign [unit_size $unit] width tall space
+        if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
+        set total [expr {$total + $width}]
+        set height [expr {max($height, $tall)}]
+        set previous $space
+    }
+    set gates {}
+    foreach unit $units {
+        set net [lindex $unit end]
+        if {[string index $net 0] ne "_" && $net ni $gates} {lappend gates $net}
+    }
+    set base [expr {$start + $gap + [llength $gates] * $pitch + 0.3}]
+    set up {}
+    set down {}
+    set x [expr {-$total / 2.0}]
+    set y [expr {$base + $height / 2.0}]
+    global widest
+    set widest [expr {max($widest, $total)}]
+    set previous {}
+    set index 0
+    set pads {}
+    foreach unit $units {
+        lassign [unit_size $unit] width tall space
+        if {$previous ne ""} {set x [expr {$x + max($space, $previous)}]}
+        set centre [expr {$x + $width / 2.0}]
+        set cell ${name}_$index
+        switch [lindex $unit 0] {
+            n - p {
+                lassign $unit kind w l nf even odd gate
+                set generator [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+                device $generator $cell $centre $y w $w l $l nf $nf topc 0 botc 1
+                set step [expr {$l + 0.38}]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set net [expr {$i % 2 ? $odd : $even}]
+                    lappend up [list $net [expr {$centre + ($i - $nf / 2.0) * $step}] [expr {$y + 0.095}] metal2]
+                }
+                for {set i 0} {$i < $nf} {incr i} {
+                    lappend down [list $gate [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] \
+                        [expr {$y - $w / 2.0 - 0.125}] metal2]
+                }
+            }
+            r {
+                lassign $unit kind w l top bottom
+                device rppd $cell $centre $y w $w l $l guard 0 bar 0 vias 0
+                set reach [expr {$l / 2.0 + ($w > 0.5 ? 0.28 : 0.24)}]
+                foreach {net side} [list $top 1 $bottom -1] {
+                    set ypad [expr {$y + $side * $reach}]
+                    rect metal1 [expr {$centre - 0.23}] [expr {$ypad - 0.145}] [expr {$centre + 0.23}] [expr {$ypad + 0.145}]
+                    if {[string index $net 0] eq "_"} {
+                        dict lappend pads $net [list $centre $ypad]
+                    } else {
+                        rect metal1 [expr {$centre - 0.23}] [expr {$ypad - 0.21}] [expr {$centre + 0.23}] [expr {$ypad + 0.21}]
+                        via via1 $centre $ypad
+                        if {$side > 0} {lappend up [list $net $centre $ypad metal2]} else {lappend down [list $net $centre $ypad metal2]}
+                    }
+                }
+            }
+            c {
+                lassign $unit kind side top bottom
+                device cap_cmim $cell $centre $y w $side l $side
+                set half [expr {$side / 2.0 + 0.6}]
+                # top plate: TopMetal1 tab to a TopVia1 on its own Metal5 island
+                set landing [expr {$y + $half + 0.9}]
+                rect metal6 [expr {$centre - 0.85}] $y [expr {$centre + 0.85}] [expr {$landing + 0.75}]
+                rect metal5 [expr {$centre - 0.5}] [expr {$landing - 0.5}] [expr {$centre + 0.5}] [expr {$landing + 0.5}]
+                via via5 $centre $landing 0.8
+                via via4 $centre $landing
+                lappend up [list $top $centre $landing metal4]
+                # bottom plate: Metal5 tab
+                set landing [expr {$y - $half - 0.5}]
+                rect metal5 [expr {$centre - 0.3}] [expr {$y - $half + 0.1}] [expr {$centre + 0.3}] [expr {$landing - 0.15}]
+                via via4 $centre $landing
+                lappend down [list $bottom $centre $landing metal4]
+            }
+        }
+        set x [expr {$x + $width}]
+        set previous $space
+        incr index
+    }
+    # resistor joints
+    dict for {net places} $pads {
+        lassign [lindex $places 0] x0 y0
+        lassign [lindex $places end] x1 y1
+        rect metal1 [expr {$x0 - 0.23}] [expr {$y0 - 0.145}] [expr {$x1 + 0.23}] [expr {$y1 + 0.145}]
+    }
+    channel $down [expr {$y - $height / 2.0}] -1
+    return [channel $up [expr {$y + $height / 2.0}] 1]
+}
+
+# one track per net beside the row, each terminal reached by a stub
+proc channel {terminals edge direction} {
+    global pitch pad gap nets tracks
+    set order {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {$net ni $order} {lappend order $net}
+    }
+    if {![llength $order]} {return $edge}
+    set level [dict create]
+    set y [expr {$edge + $direction * $gap}]
+    foreach net $order {
+        dict set level $net $y
+        set y [expr {$y + $direction * $pitch}]
+    }
+    set span [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x from layer
+        set at [dict get $level $net]
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$at + $direction * 0.15}]
+            via via2 $x $at
+        } else {
+            rect metal4 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$at + $direction * 0.15}]
+            via via3 $x $at
+        }
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    dict for {net range} $span {
+        lassign $range low high
+        dict lappend tracks $net [list [dict get $level $net] $low $high]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    return [expr {$y - $direction * $pitch + $direction * 0.45}]
+}
+
+# substrate and well ties across the block, between rows
+proc tie {kind y} {
+    global ties
+    lappend ties [list $kind $y]
+    return [expr {$y + 1.4}]
+}
+
+# units
+set dummy_bar {r 0.5 6.7 vss vss}
+set long_dummy {r 0.5 78.575 vss vss}
+set pair_dummy {n 8 0.7 1 vss vss vss}
+set A {n 8 0.7 1 fn tail vgp}
+set B {n 8 0.7 1 fp tail vgn}
+set sink {n 20 2 2 s2 xqp ns}
+set sink_other {n 20 2 2 s2 xqn ns}
+set tail {n 10 1 1 tail s1 nb}
+set driver {p 8 0.5 4 vdd xqp fp}
+set load {p 8 0.5 1 fp vdd fixed}
+set load_other {p 8 0.5 1 fn vdd fixed}
+set p_dummy {p 8 0.5 1 vdd vdd vdd}
+
+set rows {}
+lappend rows resistor_g [mirrored [list $dummy_bar {*}[chain 0.5 6.7 4 d3p rp rgP]]]
+lappend rows resistor_1 [mirrored [list $long_dummy {*}[chain 0.5 78.575 16 x1p vgp r1P]]]
+lappend rows capacitor_2 [mirrored {{c 7.4 vss vss} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp} {c 7.4 vgp xqp}}]
+lappend rows capacitor_1 [mirrored {{c 7.4 vss vss} {c 7.4 gp vgp} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp}}]
+lappend rows miller [mirrored {{r 1 2 fp zp} {c 14 zp xqp}}]
+lappend rows pair_1 [mirrored [list $pair_dummy $A $B]]
+lappend rows pair_2 [mirrored [list $pair_dummy $B $A]]
+lappend rows sense [mirrored {{n 3.8 1 1 vss vss vss} {n 3.8 1 1 fp s1 nb} {n 4.335 0.7 1 fixed fixedtail vgp}
+    {n 8 1 1 cm ta xqp} {n 8 1 1 cmreference ta vcm}}]
+lappend rows tail [mirrored [list {n 10 1 1 vss vss vss} {n 10 1 1 ta s1 nb} $tail $tail $tail $tail] \
+    {{n 10 1 1 nb s1 nb} {n 10.835 1 1 fixedtail s1 nb}}]
+lappend rows switch_n [mirrored {{n 1 0.5 1 x1p vgp reset} {n 0.5 1 1 vgp resetp reset} {n 1 0.5 1 resetp xqp bias_en}} \
+    [list {*}[lrepeat 4 {n 5 0.13 1 s1 vss bias_en}] {n 1 0.13 1 nb vss bias_enb} {n 1 0.5 1 vgp shorted reset} \
+     {n 1 0.5 1 shorted vgn bias_en} {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
+lappend rows sink [mirrored [list {n 20 2 1 vss vss vss} $sink $sink_other $sink $sink_other $sink $sink_other \
+    $sink $sink_other $sink] {{n 20 2 1 ns s2 ns}}]
+lappend rows xqput [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
+    {{p 1 0.13 1 ib vdd bias_en} {p 2 0.5 1 vgp shorted resetb} {p 2 0.5 1 shorted vgn bias_enb}}]
+lappend rows load [mirrored [list $p_dummy {p 8 0.5 1 fp vdd cm} {p 8 0.5 1 fn vdd cm} \
+    $load $load_other $load $load_other $load $load_other] \
+    {{p 8 0.5 1 cmreference vdd cmreference} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 fixed vdd fixed}
+     {p 8 0.5 1 fixed vdd fixed} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 cmreference vdd cmreference}}]
+lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 2 0.5 1 x1p vgp resetb} {p 0.5 1 1 vgp resetp resetb}
+    {p 2 0.5 1 resetp xqp bias_enb} {p 8 0.5 1 nb vdd ib} {p 8 0.5 1 ns vdd ib}} {{p 8 0.5 1 ib vdd ib}}]
+
+# rows from the bottom, a tie between each two
+set ties {}
+set y 0
+foreach {name units} $rows {
+    if {$name eq "xqput"} {
+        set well_bottom [expr {$y + 1.0}]
+        set y [tie n [expr {$y + 1.5}]]
+    }
+    set before $y
+    set y [row $name $units $y]
+    puts "ROW $name [format %.1f $before] [format %.1f $y]"
+    set y [tie [expr {$name in {xqput load bias} ? "n" : "p"}] $y]
+}
+set well_top [expr {$y + 0.3}]
+set height [expr {$y + 1.5}]
+
+# columns: p-side nets to the left, n-side nets to the right
+set left {vdd}
+set right {vss}
+set shared 0
+foreach net $nets {
+    if {$net in {vdd vss}} continue
+    if {[dict exists $partner $net]} {
+        if {[string index $net end] eq "p" || $net eq "ta"} {lappend left $net} else {lappend right $net}
+    } elseif {[incr shared] % 2} {
+        lappend left $net
+    } else {
+        lappend right $net
+    }
+}
+set edge [expr {$widest / 2.0 + 1.0}]
+set column [dict create]
+set k 0
+foreach net [lreverse $left] {dict set column $net [expr {-$edge - $k * $pitch}]; incr k}
+set outer_left [expr {-$edge - ($k - 1) * $pitch}]
+set k 0
+foreach net [lreverse $right] {dict set column $net [expr {$edge + $k * $pitch}]; incr k}
+set outer_right [expr {$edge + ($k - 1) * $pitch}]
+
+set ports {x1p x1n xqp xqn vgp vgn rp rn gp gn d3p d3n vcm ib reset resetb bias_en bias_enb vdd}
+dict for {net segments} $tracks {
+    set x [dict get $column $net]
+    set wide [expr {[llength $segments] > 1 || $net in {vdd vss}}]
+    set ys {}
+    foreach segment $segments {
+        lassign $segment at low high
+        if {$wide} {
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+            via via3 $x $at
+        }
+        if {$high - $low < 0.7} {
+            set low [expr {($low + $high) / 2.0 - 0.35}]
+            set high [expr {$low + 0.7}]
+        }
+        rect metal3 [expr {$low - 0.15}] [expr {$at - 0.15}] [expr {$high + 0.15}] [expr {$at + 0.15}]
+        lappend ys $at
+    }
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    if {$wide} {
+        rect metal4 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+    }
+    if {$net in $ports} {
+        if {$wide} {
+            box values [grid [expr {$x - 0.15}]] [grid $y1] [grid [expr {$x + 0.15}]] [grid [expr {$y1 + 0.15}]]
+            label $net c metal4
+        } else {
+            lassign [lindex $segments 0] at low high
+            box values [grid [expr {$low - 0.1}]] [grid [expr {$at - 0.1}]] [grid [expr {$low + 0.1}]] [grid [expr {$at + 0.1}]]
+            label $net c metal3
+        }
+        port make
+    }
+}
+
+# guard ring and ties
+set ring [expr {max(-$outer_left, $outer_right) + 2.0}]
+proc ring_side {x0 y0 x1 y1} {
+    rect psd $x0 $y0 $x1 $y1
+    set inset 0.3
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    } else {
+        rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    }
+    rect metal1 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+set bottom -1.5
+ring_side [expr {-$ring - 1.0}] [expr {$bottom - 1.0}] [expr {$ring + 1.0}] $bottom
+ring_side [expr {-$ring - 1.0}] $height [expr {$ring + 1.0}] [expr {$height + 1.0}]
+ring_side [expr {-$ring - 1.0}] $bottom [expr {-$ring}] $height
+ring_side $ring $bottom [expr {$ring + 1.0}] $height
+set vdd_x [dict get $column vdd]
+set vss_x [dict get $column vss]
+rect nwell [expr {$vdd_x - 1.0}] $well_bottom [expr {$ring - 2.5}] $well_top
+foreach tie $ties {
+    lassign $tie kind at
+    if {$kind eq "p"} {
+        rect psd -$ring [expr {$at + 0.2}] $ring [expr {$at + 1.0}]
+        rect psc -$ring [expr {$at + 0.45}] $ring [expr {$at + 0.75}]
+        rect metal1 -$ring [expr {$at + 0.35}] $ring [expr {$at + 0.85}]
+        foreach layer {via1 via2 via3} {via $layer $vss_x [expr {$at + 0.6}] 0.4}
+    } else {
+        rect nsd [expr {$vdd_x - 0.4}] [expr {$at + 0.2}] [expr {$ring - 3.5}] [expr {$at + 1.0}]
+        rect nsc [expr {$vdd_x - 0.2}] [expr {$at + 0.45}] [expr {$ring - 3.7}] [expr {$at + 0.75}]
+        rect metal1 [expr {$vdd_x - 0.3}] [expr {$at + 0.35}] [expr {$ring - 3.6}] [expr {$at + 0.85}]
+        foreach layer {via1 via2 via3} {via $layer $vdd_x [expr {$at + 0.6}] 0.4}
+    }
+}
+box values [grid [expr {-$ring - 0.8}]] [grid [expr {$height / 2}]] [grid [expr {-$ring - 0.2}]] [grid [expr {$height / 2 + 0.6}]]
+label vss c metal1
+port make
+
+# vss column reaches the ring's ties; vdd column the well's
+rect metal4 [expr {$vss_x - 0.15}] [expr {$bottom}] [expr {$vss_x + 0.15}] [expr {$height - 1.0}]
+rect metal4 [expr {$vdd_x - 0.15}] [expr {$well_bottom}] [expr {$vdd_x + 0.15}] [expr {$well_top - 0.5}]
+
+select top cell
+file mkdir $folder
+gds write $folder/last_integrator.gds
+puts "last_integrator: [format %.1f [expr {2 * $ring + 2.0}]] x [format %.1f [expr {$height + 2.5}]] um"
+quit -noprompt

@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl logic-bench sine test unit signoff loop crossings duty-corners long-sine
+.PHONY: all deps rtl layout logic-bench sine test unit signoff loop crossings duty-corners long-sine
 
 all: rtl
 
@@ -18,6 +18,17 @@ rtl: $(LOGIC)/praxel_cosim.vvp
 $(LOGIC)/praxel_cosim.vvp: $(RTL)
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the last integrator's layout; Magic leaves the rppd's EXTBlock out of its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/last_integrator.gds
+
+$(BUILD)/layout/last_integrator.gds: layout/last_integrator.tcl scripts/extblock.py
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/last_integrator.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	$(PYTHON_EXE) scripts/extblock.py $@ last_integrator
 
 # self-checking RTL bench, run by signoff as the bench logic
 logic-bench:
@@ -55,7 +66,7 @@ duty-corners: rtl
 unit: deps
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

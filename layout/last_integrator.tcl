@@ -8,7 +8,8 @@ load last_integrator -force
 set folder build/layout
 
 # track pitch, via pad and channel gap
-set pitch 0.6
+set pitch 0.8
+set spread 1.2
 set pad 0.3
 set gap 0.8
 set nets {}
@@ -121,7 +122,9 @@ proc row {name units start} {
         set net [lindex $unit end]
         if {[string index $net 0] ne "_" && $net ni $gates} {lappend gates $net}
     }
-    set base [expr {$start + $gap + [llength $gates] * $pitch + 0.3}]
+    set slots 0
+    foreach net $gates {incr slots [expr {1 + 2 * [guard $net]}]}
+    set base [expr {$start + $gap + $slots * $pitch + 0.3}]
     set up {}
     set down {}
     set x [expr {-$total / 2.0}]
@@ -199,6 +202,12 @@ proc row {name units start} {
     return [channel $up [expr {$y + $height / 2.0}] 1]
 }
 
+# The virtual grounds keep three empty tracks on each side and the G1 nodes
+# one, since what couples to vgp from xqp adds to C_F.
+proc guard {net} {
+    return [expr {$net in {vgp vgn} ? 3 : $net in {gp gn} ? 1 : 0}]
+}
+
 # one track per net beside the row, each terminal reached by a stub
 proc channel {terminals edge direction} {
     global pitch pad gap nets tracks
@@ -211,8 +220,10 @@ proc channel {terminals edge direction} {
     set level [dict create]
     set y [expr {$edge + $direction * $gap}]
     foreach net $order {
+        set guard [guard $net]
+        set y [expr {$y + $direction * $pitch * $guard}]
         dict set level $net $y
-        set y [expr {$y + $direction * $pitch}]
+        set y [expr {$y + $direction * $pitch * (1 + $guard)}]
     }
     set span [dict create]
     foreach terminal $terminals {
@@ -278,7 +289,7 @@ lappend rows switch_n [mirrored {{n 1 0.5 1 x1p vgp reset} {n 0.5 1 1 vgp resetp
      {n 1 0.5 1 shorted vgn bias_en} {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
 lappend rows sink [mirrored [list {n 20 2 1 vss vss vss} $sink $sink_other $sink $sink_other $sink $sink_other \
     $sink $sink_other $sink] {{n 20 2 1 ns s2 ns}}]
-lappend rows xqput [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
+lappend rows output [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
     {{p 1 0.13 1 ib vdd bias_en} {p 2 0.5 1 vgp shorted resetb} {p 2 0.5 1 shorted vgn bias_enb}}]
 lappend rows load [mirrored [list $p_dummy {p 8 0.5 1 fp vdd cm} {p 8 0.5 1 fn vdd cm} \
     $load $load_other $load $load_other $load $load_other] \
@@ -291,24 +302,24 @@ lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 2 0.5 1 x1p vgp rese
 set ties {}
 set y 0
 foreach {name units} $rows {
-    if {$name eq "xqput"} {
+    if {$name eq "output"} {
         set well_bottom [expr {$y + 1.0}]
         set y [tie n [expr {$y + 1.5}]]
     }
-    set before $y
     set y [row $name $units $y]
-    puts "ROW $name [format %.1f $before] [format %.1f $y]"
-    set y [tie [expr {$name in {xqput load bias} ? "n" : "p"}] $y]
+    set y [tie [expr {$name in {output load bias} ? "n" : "p"}] $y]
 }
 set well_top [expr {$y + 0.3}]
 set height [expr {$y + 1.5}]
 
-# columns: p-side nets to the left, n-side nets to the right
-set left {vdd}
-set right {vss}
+# columns: p-side nets to the left, n-side nets to the right, from the core
+# outwards. Long columns side by side couple strongly, so the virtual grounds
+# and the G1 nodes lie between grounded shields.
+set left {shield vgp shield gp shield}
+set right {shield vgn shield gn shield}
 set shared 0
 foreach net $nets {
-    if {$net in {vdd vss}} continue
+    if {$net in {vdd vss vgp vgn gp gn}} continue
     if {[dict exists $partner $net]} {
         if {[string index $net end] eq "p" || $net eq "ta"} {lappend left $net} else {lappend right $net}
     } elseif {[incr shared] % 2} {
@@ -317,14 +328,20 @@ foreach net $nets {
         lappend right $net
     }
 }
+lappend left vdd
+lappend right vss
 set edge [expr {$widest / 2.0 + 1.0}]
 set column [dict create]
-set k 0
-foreach net [lreverse $left] {dict set column $net [expr {-$edge - $k * $pitch}]; incr k}
-set outer_left [expr {-$edge - ($k - 1) * $pitch}]
-set k 0
-foreach net [lreverse $right] {dict set column $net [expr {$edge + $k * $pitch}]; incr k}
-set outer_right [expr {$edge + ($k - 1) * $pitch}]
+set shields {}
+foreach side {-1 1} names [list $left $right] {
+    set x [expr {$side * $edge}]
+    foreach net $names {
+        if {$net eq "shield"} {lappend shields $x} else {dict set column $net $x}
+        set outer $x
+        set x [expr {$x + $side * $spread}]
+    }
+    set outer_[expr {$side < 0 ? "left" : "right"}] $outer
+}
 
 set ports {x1p x1n xqp xqn vgp vgn rp rn gp gn d3p d3n vcm ib reset resetb bias_en bias_enb vdd}
 dict for {net segments} $tracks {
@@ -400,6 +417,14 @@ foreach tie $ties {
 box values [grid [expr {-$ring - 0.8}]] [grid [expr {$height / 2}]] [grid [expr {-$ring - 0.2}]] [grid [expr {$height / 2 + 0.6}]]
 label vss c metal1
 port make
+
+# shields reach the ring at both ends
+foreach x $shields {
+    rect metal4 [expr {$x - 0.15}] [expr {$bottom - 0.7}] [expr {$x + 0.15}] [expr {$height + 0.7}]
+    foreach at [list [expr {$bottom - 0.5}] [expr {$height + 0.5}]] {
+        foreach layer {via1 via2 via3} {via $layer $x $at 0.4}
+    }
+}
 
 # vss column reaches the ring's ties; vdd column the well's
 rect metal4 [expr {$vss_x - 0.15}] [expr {$bottom}] [expr {$vss_x + 0.15}] [expr {$height - 1.0}]

@@ -28,7 +28,9 @@ Every figure below comes from the schematic (transistor level, with junction
 areas and estimated wire loads) in `signoff run signoff/praxel.toml` of the
 committed design (fixed seeds, so `make test` repeats them; its report is
 `build/signoff/praxel/report.json`).
-Nothing is drawn or extracted yet, and the Python model is not built yet.
+The last integrator is drawn, and the rows marked extracted were run with
+its extracted netlist by `signoff sim` (see doc/design.rst, Layout of the last
+integrator). The Python model is not built yet.
 The whole-circuit benches start from power-down with every bias line and
 rail discharged, release `pd` at 400 ns, and measure over the 128 cycles
 after `data_valid`. The mismatch samples are three fixed seeds a corner.
@@ -45,9 +47,9 @@ after `data_valid`. The mismatch samples are three fixed seeds a corner.
 | power while converting | ≤ 4.2 mW | 3.55 mW | (2.65 mW) | (4.64 mW) | met |
 | powerdown_current | ≤ 5 uA | (1.10 uA) | (0.92 uA) | 3.78 uA | met |
 | pm_first, first op-amp in its loaded loop | ≥ 55° | 74.9° | 79.0° | 71.0° | met |
-| pm_last, last op-amp in its loaded loop | ≥ 55° | 74.2° | 74.9° | 73.7° | met (schematic) |
+| pm_last, last op-amp in its loaded loop | ≥ 55° | 72.6° | 73.5° | 71.6° | met (extracted) |
 | cm_pm_first | ≥ 45° | 83.6° | 85.5° | 82.0° | met |
-| cm_pm_last | ≥ 45° | 61.9° | 64.8° | 60.4° | met (schematic) |
+| cm_pm_last | ≥ 45° | 64.2° | 66.9° | 62.9° | met (extracted) |
 | pm_reference | ≥ 45° | 56.3° | 60.2° | 58.7° | met |
 | pm_sink_line | ≥ 45° | 56.3° | 53.6° | 60.5° | met |
 | pm_ladder | ≥ 45° | 68.7° | 64.2° | 78.1° | met |
@@ -72,7 +74,7 @@ Rows of our own, each covering a fault of a review (doc/design_review.rst):
 | comparator offset sigma, 4 samples | ≤ 15 mV | 13.6 mV | | | met |
 | sampler hold error | ≤ 10 mV | 4.3 mV | 7.0 mV | 7.4 mV | met |
 | DAC3 current between ladder taps | ≤ 0.1 uA | 0.001 uA | 0.000 uA | 0.019 uA | met |
-| G1 path gain, pole (g1_path) | 0.95 to 1.05, 0.04 to 0.24 | 0.956, 0.157 | 0.966, 0.195 | 0.962, 0.156 | met |
+| G1 path gain, pole (g1_path) | 0.95 to 1.05, 0.04 to 0.24 | 0.932, 0.167 (extracted) | 0.966, 0.195 (schematic) | 0.962, 0.156 (schematic) | gain missed at tt (extracted), doc/notes/layout-virtual-ground-coupling.md |
 | reference offset, systematic | ±1 mV | -0.22 mV | -0.34 mV | -0.23 mV | met |
 | reference offset with mismatch, DAC1 element matching, vcm while waking | | | | | open |
 | bias lines settled from bias_en | ≤ 250 ns | 217 ns | 230 ns | 213 ns | met |
@@ -156,6 +158,7 @@ threshold search needs reltol 1e-4.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the op-amp, and the top level `praxel.spice` |
 | `benches/` | ngspice testbenches, one a bench of `signoff/praxel.toml` |
+| `layout/` | the Magic script that draws the last integrator (`make layout`) |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
 | `model/` | the loop coefficients and a time-stepped loop in Python |
 | `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages and the plot |

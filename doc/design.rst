@@ -252,6 +252,24 @@ last_integrator.wiring_fF           2152 (sum of Magic's wire capacitances)
 
 The layout key of ``last_integrator`` in ``signoff/praxel.toml`` makes
 ``loop_last``, ``g1_path`` and the whole-circuit benches simulate the
-extracted netlist (capacitance only). The block is far from compact. Most of
+extracted netlist (capacitance only). With it, ``signoff sim`` gave:
+
+============================== ======== ========== ========== =============
+Bench, figure                  tt       slow       fast       Limit
+============================== ======== ========== ========== =============
+loop_last, pm_deg              72.6     73.5       71.6       at least 55
+loop_last, cm_pm_deg           64.2     66.9       62.9       at least 45
+g1_path, g1_gain               0.932                          0.95 to 1.05
+g1_path, g1_pole               0.167                          0.04 to 0.24
+dc_positive, error_pct         0.39                           at most 2
+dc_positive, code_errors       0                              0
+dc_positive, select_errors     0                              0
+dc_positive, xq_peak_after_    0.468 V                        at most 0.55 V
+release_v
+============================== ======== ========== ========== =============
+
+The whole-circuit run took 651 s of ngspice analysis time against about 400 s
+on the schematic, because the extracted block brings some 590 wiring
+capacitors. The G1 gain misses at tt, see the note above. The block is far from compact. Most of
 its height is row channels and the column region, which a second pass can fold
 into the capacitor and resistor rows.

@@ -128,6 +128,7 @@ Results, with eight runs at once on 8 cores.
 | Bench | Runs | CPU each |
 |---|---|---|
 | dc_positive, dc_negative (5.3 us, 3 corners and 3 mismatch samples a corner) | 24 | 386 to 450 s |
+| dc_positive with the extracted last integrator (tt, no mismatch, `signoff sim`, two runs on the machine at once) | 1 | 651 s |
 | sine (5.3 us, tt) | 1 | 433 s |
 | duty_cycle (7.6 us, tt) | 1 | 527 s |
 | overload (5.7 us, tt) | 1 | 421 s |

@@ -244,8 +244,7 @@ DRC (KLayout deck)                  0 violations
 LVS                                 matched
 last_integrator.area_um2            83922 (167.5 x 499.7 um)
 last_integrator.wiring_fF           2152 (sum of Magic's wire capacitances)
-``vgp`` to ground, to ``x1p``, to   96 fF, 5.8 fF, 6.0 fF
-``xqp``
+``vgp`` to ground, x1p, xqp         96 fF, 5.8 fF, 6.0 fF
 ``gp`` to ground, to ``vgp``        14 fF, 3.5 fF
 ``rp``                              0.6 fF
 =================================== ========================================
@@ -264,8 +263,7 @@ g1_path, g1_pole               0.167                          0.04 to 0.24
 dc_positive, error_pct         0.39                           at most 2
 dc_positive, code_errors       0                              0
 dc_positive, select_errors     0                              0
-dc_positive, xq_peak_after_    0.468 V                        at most 0.55 V
-release_v
+dc_positive, release peak      0.468 V                        at most 0.55 V
 ============================== ======== ========== ========== =============
 
 The whole-circuit run took 651 s of ngspice analysis time against about 400 s

@@ -7,10 +7,9 @@ locking disable
 load last_integrator -force
 set folder build/layout
 
-# track pitch, via pad and channel gap
+# track pitch, column pitch and channel gap
 set pitch 0.8
 set spread 1.2
-set pad 0.3
 set gap 0.8
 set nets {}
 set widest 0
@@ -106,7 +105,7 @@ proc chain {w l count first last prefix} {
 
 # place a row of units and wire its terminals to tracks above and below
 proc row {name units start} {
-    global pitch pad gap nets tracks
+    global pitch gap nets tracks
     set total 0
     set height 0
     set previous {}
@@ -210,7 +209,7 @@ proc guard {net} {
 
 # one track per net beside the row, each terminal reached by a stub
 proc channel {terminals edge direction} {
-    global pitch pad gap nets tracks
+    global pitch gap nets tracks
     set order {}
     foreach terminal $terminals {
         set net [lindex $terminal 0]
@@ -384,12 +383,7 @@ dict for {net segments} $tracks {
 set ring [expr {max(-$outer_left, $outer_right) + 2.0}]
 proc ring_side {x0 y0 x1 y1} {
     rect psd $x0 $y0 $x1 $y1
-    set inset 0.3
-    if {$x1 - $x0 > $y1 - $y0} {
-        rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-    } else {
-        rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-    }
+    rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
     rect metal1 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
 }
 set bottom -1.5

@@ -210,8 +210,8 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
      - At slow the last integrator left reset latched, X_Q jumped to
        1.05 V, and the bias lines had 30 ns in hand at reset release.
      - costs the DC row at slow
-     - Reset is released at cycle 14 and data_valid rises at cycle 24
-       (741 ns). The op-amps' fixed loads follow the tail and keep sinks pull
+     - Reset is released at cycle 16 and data_valid rises at cycle 26
+       (803 ns). The op-amps' fixed loads follow the tail and keep sinks pull
        the output stage on, so an op-amp in reset cannot latch. Every bias
        line settles within 250 ns.
      - ``integrator_wake`` with the bias from its own cells (rows
@@ -255,7 +255,8 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        integrators out of reset, and the reset short joined the inputs.
      - hides the power-down row
      - reset_n is active low, so the operating point is the power-down
-       state, and the short needs bias_en.
+       state, and every reset switch also needs bias_en, so x1 and X_Q float
+       in power-down.
      - Rows ``powerdown_current`` and ``input_pd_current``.
    * - 10
      - feedback_dac held four blocks.
@@ -274,5 +275,22 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        exceed 180 CPU-minutes once the DC rows run with mismatch at every
        corner.
      - blocks CI on 2 cores
-     - Charge tolerance of 30 fC in the whole-circuit decks.
+     - KLU, a charge tolerance of 100 fC, reltol 2e-3 and looser vntol and
+       abstol in the whole-circuit decks. The budget is still exceeded
+       (``cpu/signoff-run``).
      - CPU times in the README.
+   * - 13
+     - In reset the last op-amp's inputs were shorted together and tied to
+       x1, so it had no differential feedback, and X_Q sat at 0.27 V at slow
+       and 0.29 V at tt until release.
+     - costs the wake-up
+     - The anchor and short are removed, and the reset switches are sized
+       for mid-rail at slow. The banks drive G1 only from reset release.
+     - ``integrator_wake`` (row ``wake_last_reset``, X_Q held within 50 mV),
+       rows ``release_peak_negative`` and ``release_peak_positive``.
+   * - 14
+     - In power-down at fast, 100 C the input's sense node gave 0.13 uA into
+       the leakage on x1 through the first integrator's reset switches.
+     - costs the input row
+     - The first integrator's reset switches also open in power-down.
+     - Row ``input_pd_current``.

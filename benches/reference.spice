@@ -69,11 +69,14 @@ Vbrk1 xref.xs xref.x dc 0 ac 0
 Ibrk1 0 xref.x dc 0 ac 0
 Vbrk2 xref.ds xref.d dc 0 ac 0
 Ibrk2 0 xref.d dc 0 ac 0
+Vbrk3 xref.vcms vcm dc 0 ac 0
+Ibrk3 0 vcm dc 0 ac 0
 
 * The slow corner's operating point needs more Newton iterations than the default.
 .option itl1=1000 rshunt=1e12
 .nodeset v(vbp)={vdd-0.75} v(vbn)=0.49 v(xref.x)={vref} v(xref.y)={2*vref}
 + v(xref.d)={vdd/2} v(vcm)={vdd/2} v(xref.db)={vdd-0.65} v(xref.md)={vdd-0.75}
++ v(xref.vdiv)={vdd/2} v(xref.bufa)={vdd-0.6} v(xref.bufb)={vdd-0.6} v(xref.bufn)={vdd/2} v(xref.vtail)=0.3
 
 * replica of R_ref at the same voltage, so i(Echeck) is I_ref at this corner
 Echeck check 0 xref.x 0 1
@@ -145,6 +148,28 @@ echo "noise_10k_nv = $&n10k"
 echo "noise_1k_nv = $&n1k"
 alter Vref ac=0
 
+* vcm buffer loop
+alter Vbrk3 ac=1
+ac dec 40 10k 1g
+let tv3 = -v(vcm)/v(xref.vcms)
+alter Vbrk3 ac=0
+alter Ibrk3 ac=1
+ac dec 40 10k 1g
+let tif3 = -i(Vbrk3)
+let ti3 = (1 - tif3)/tif3
+let t3 = (ac5.tv3*ti3 - 1)/(ac5.tv3 + ti3 + 2)
+let t3db = db(t3)
+let t3ph = 180/pi*cph(t3)
+meas ac ugf3 when t3db=0 fall=1
+meas ac phu3 find t3ph when t3db=0 fall=1
+meas ac dcgain3 find t3db at=10k
+let pm3 = 180 + phu3
+let ugf3m = ugf3/1e6
+echo "pm_vcm_deg = $&pm3"
+echo "ugf_vcm_mhz = $&ugf3m"
+echo "loop_gain_vcm_db = $&dcgain3"
+alter Ibrk3 ac=0
+
 * wake-up from power-down, every line starting at its rail
 save vdd vref vbp vbn ibo1 ibo2 ibq vcm xref.x xref.d xref.biasp xref.biasn
 + xdac.vbp2 xdac.vbn2 vdd#branch
@@ -211,7 +236,8 @@ echo "settle_vbp2_1pct_ns = $&settlep2"
 echo "settle_vbn2_1pct_ns = $&settlen2"
 
 * start-up of each loop to 1 %, the reference against vref, the others
-* against their own final value
+* against their own final value; vcm at its first arrival, since the banks'
+* charge moves it again later
 let eref = abs(v(xref.x) - v(vref))/v(vref)
 let esink = abs(v(vbn) - vbnf)/vbnf
 let ebp = abs(v(xref.biasp) - bpf)/(v(vdd) - bpf)
@@ -220,6 +246,7 @@ meas tran tsr when eref=1e-2 cross=last
 meas tran tss when esink=1e-2 cross=last
 meas tran tsbp when ebp=1e-2 cross=last
 meas tran tsbn when ebn=1e-2 cross=last
+meas tran tsvcm when ecm=1e-2 cross=1
 let startref = (tsr - 100.1e-9)*1e9
 let startsink = (tss - 100.1e-9)*1e9
 let startbias = (tsbp - 100.1e-9)*1e9
@@ -231,6 +258,8 @@ let finalsink = (v(xref.d)[length(time)-1] - vcmf)*1e3
 echo "start_reference_ns = $&startref"
 echo "start_sink_ns = $&startsink"
 echo "start_bias_ns = $&startbias"
+let startvcm = (tsvcm - 100.1e-9)*1e9
+echo "start_vcm_ns = $&startvcm"
 echo "start_reference_final_pct = $&finalref"
 echo "sink_offset_mv = $&finalsink"
 

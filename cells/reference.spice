@@ -122,14 +122,42 @@ XMq ibq vbn vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=1
 XMo1 ibo1 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMo2 ibo2 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* common-mode divider
-* Both ends are switched by devices of about the same resistance, so the
-* ratio stays at one half while the switches move with the corner.
-XMvs vt bias_enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-XRvt vt vcm vss rppd w=2u l=15u b=0
-XRvb vcm vb vss rppd w=2u l=15u b=0
-XMvn vb bias_en vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=4.56p pd=20.76u ps=31.4u
+* vcm divider, high impedance, read only by the buffer's input gate
+XMvs vt bias_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=17.36u
+XRvt vt vdiv vss rppd w=1u l=48u b=0
+XRvb vdiv vb vss rppd w=1u l=48u b=0
+XMvn vb bias_en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMpark_div vdiv bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* vcm buffer, a symmetrical OTA in unity gain with the decoupling capacitor as its
+* only compensation
+* The output stage idles at 14 times the pair's branch current, about 360 uA,
+* because the idle banks' charge must be sunk within 3 % of vcm.
+XMvbt vtail biasn vts vss sg13_lv_nmos w=2u l=0.5u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMvbs vts bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMvia bufa vdiv vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=13.6p as=14.4p pd=86u ps=92u
+XMvib bufb vcms vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=13.6p as=14.4p pd=86u ps=92u
+XMvla bufa bufa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMvlb bufb bufb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMvpm bufn bufb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* The NMOS mirror runs at a high current density, so that its diode sits near
+* vcm and both mirrors copy at the drain voltage of their diodes.
+XMvnd bufn bufn vss vss sg13_lv_nmos w=1u l=1.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMvop vcm bufa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=14 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMvon vcm bufn vss vss sg13_lv_nmos w=1u l=1.2u ng=1 m=14 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Both loads keep about 1 uA into the tail while the pair is steered, so the off
+* side's diode neither floats above vdd nor leaves its output device dark at the
+* end of the wake-up slew. Equal on both sides, it cancels at the output.
+XRvka bufa vtail vss rppd w=0.5u l=500u b=0
+XRvkb bufb vtail vss rppd w=0.5u l=500u b=0
+XMpark_la bufa bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMpark_lb bufb bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMpark_nd bufn bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* sense line into the buffer, also the loop-break point of the testbench
+Rsense_cm vcm vcms 20
 XMvk vcm bias_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCvcm vcm vss cap_cmim w=80u l=80u
+XCvcm vcm vss cap_cmim w=100u l=100u
 Cvcm vcm vss 20f
+* grounds the divider for the pair, so that the tail cannot drag vdiv along
+XCvdiv vdiv vss cap_cmim w=18u l=18u
 .ends

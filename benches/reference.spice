@@ -76,6 +76,7 @@ Ibrk3 0 vcm dc 0 ac 0
 .option itl1=1000 rshunt=1e12
 .nodeset v(vbp)={vdd-0.75} v(vbn)=0.49 v(xref.x)={vref} v(xref.y)={2*vref}
 + v(xref.d)={vdd/2} v(vcm)={vdd/2} v(xref.db)={vdd-0.65} v(xref.md)={vdd-0.75}
++ v(xref.sd)=0.27 v(xref.fa)=0.17 v(xref.fb)=0.17
 + v(xref.vdiv)={vdd/2} v(xref.bufa)={vdd-0.6} v(xref.bufb)={vdd-0.6} v(xref.bufn)={vdd/2} v(xref.vtail)=0.3
 
 * replica of R_ref at the same voltage, so i(Echeck) is I_ref at this corner

@@ -124,8 +124,8 @@ XMo2 ibo2 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 
 * vcm divider, high impedance, read only by the buffer's input gate
 XMvs vt bias_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=17.36u
-XRvt vt vdiv vss rppd w=1u l=48u b=0
-XRvb vdiv vb vss rppd w=1u l=48u b=0
+XRvt vt vdiv vss rppd w=2u l=96u b=0
+XRvb vdiv vb vss rppd w=2u l=96u b=0
 XMvn vb bias_en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMpark_div vdiv bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

@@ -122,7 +122,7 @@ XMq ibq vbn vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=1
 XMo1 ibo1 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMo2 ibo2 vbn vss vss sg13_lv_nmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* vcm divider, high impedance, read only by the buffer's input gate
+* vcm divider, read only by the buffer's input gate
 XMvs vt bias_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=17.36u
 XRvt vt vdiv vss rppd w=2u l=96u b=0
 XRvb vdiv vb vss rppd w=2u l=96u b=0
@@ -131,12 +131,12 @@ XMpark_div vdiv bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0
 
 * vcm buffer, a symmetrical OTA in unity gain with the decoupling capacitor as its
 * only compensation
-* The output stage idles at 14 times the pair's branch current, about 360 uA,
+* The output stage idles at 14 times the pair's branch current, about 330 uA,
 * because the idle banks' charge must be sunk within 3 % of vcm.
 XMvbt vtail biasn vts vss sg13_lv_nmos w=2u l=0.5u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMvbs vts bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMvia bufa vdiv vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=13.6p as=14.4p pd=86u ps=92u
-XMvib bufb vcms vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=13.6p as=14.4p pd=86u ps=92u
+XMvia bufa vdiv vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u
+XMvib bufb vcms vtail vss sg13_lv_nmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u
 XMvla bufa bufa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMvlb bufb bufb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMvpm bufn bufb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u

@@ -12,7 +12,7 @@ Conventions
 
 Every analog signal is differential. A name ending in ``p`` is the positive
 half and ``n`` the negative one, and a differential value is ``p - n``. The
-common mode of every signal path is ``vcm``, a divided ``vdd/2`` made by
+common mode of every signal path is ``vcm``, a buffered ``vdd/2`` made by
 ``reference``.
 
 The loop is scaled in quantizer steps (LSB). One LSB is 0.2 V differential at
@@ -162,7 +162,12 @@ single input pair balances at the threshold. ``tap2``, ``middle`` and
 The bias generator, the reference amplifier that forces ``vref`` across R_ref
 (I_ref = vref/R_ref), the sink-line amplifier, the DAC gate lines ``vbp`` and
 ``vbn``, the bias outputs and ``vcm``. ``ibo1`` and ``ibo2`` sink 10 uA,
-``ibq`` sinks I_ref, and ``vcm`` is a divided ``vdd/2``.
+and ``ibq`` sinks I_ref. ``vcm`` is ``vdd/2`` from a 2 x 12.5 kOhm divider
+through a unity-gain buffer, a symmetrical OTA whose output stage idles at about
+330 uA with 15 pF on ``vcm`` as its compensation. It holds ``vcm`` within about
+2 % while the idle banks' 8 pF charge from 0 V, which the old passive divider
+let rise 7.5 to 11.8 % (doc/notes/reference-vcm.md). The whole cell
+powers down with ``bias_en``, and ``vcm`` is held at ``vss`` in power-down.
 
 ``feedback_dac``: ``clkg sel0 sel1 sel2 sel3 i1p i1n i2p i2n vbp vbn bias_en
 bias_enb vdd vss``. ``sel`` passes a latch that is open while ``clkg`` is low

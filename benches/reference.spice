@@ -73,6 +73,9 @@ Vbrk3 xref.vcms vcm dc 0 ac 0
 Ibrk3 0 vcm dc 0 ac 0
 
 * The slow corner's operating point needs more Newton iterations than the default.
+* The folding nodes and the vcm buffer's nodes are set as well, because an
+* operating point that fails falls back silently to the power-down state, and
+* larger folding sinks and keep devices in the buffer were seen to fail.
 .option itl1=1000 rshunt=1e12
 .nodeset v(vbp)={vdd-0.75} v(vbn)=0.49 v(xref.x)={vref} v(xref.y)={2*vref}
 + v(xref.d)={vdd/2} v(vcm)={vdd/2} v(xref.db)={vdd-0.65} v(xref.md)={vdd-0.75}

@@ -33,7 +33,18 @@ Figures from `signoff sim signoff/praxel.toml reference` on the schematic:
 
 Note that vcm_wake_pct takes the larger of the rise and the dip after vcm first comes within 3 %. vcm rises monotonically into that band, so the dip is the arrival point itself (just under 3 %), and the margin is in the rise. Over the 4 mismatch samples at tt, vcm_settled_pct spreads from -0.35 to +0.30 % (sigma 0.27 %, against 0.30 % for the old divider).
 
-On the whole circuit (`signoff sim signoff/praxel.toml dc_positive`, commit "Drive vcm from a symmetrical OTA buffer"), vcm_error_pct is 0.00 % (tt), 0.01 % (slow) and 0.35 % (fast), and power while converting is 3.73 mW at tt against 3.55 mW before, because the buffer takes about 150 uA more than the old divider.
+On the whole circuit (`signoff sim signoff/praxel.toml dc_positive`, schematic) the buffer holds vcm while converting, and the power rises because the buffer takes about 150 uA more than the old divider. The column "before" is the same bench at tt on the design with the passive divider, run on the same machine:
+
+| Figure | tt, before | tt | slow | fast |
+|---|---|---|---|---|
+| error_pct | -0.39 | 0.39 | 0.00 | 0.39 |
+| vcm_error_pct | 0.33 | 0.00 | 0.01 | 0.35 |
+| power_mw | 3.54 | 3.73 | 2.71 | 5.02 |
+| pd_current_ua | 1.10 | 1.10 | 0.92 | 3.66 |
+| wake_ns | 804 | 804 | 804 | 803 |
+| xq_peak_after_release_v | 0.46 | 0.48 | 0.45 | 0.48 |
+| code_errors, select_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| ngspice analysis time | 602 s | 582 s | 514 s | 517 s |
 
 ## Failures on the way
 

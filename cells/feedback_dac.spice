@@ -15,14 +15,22 @@ Cxb xb vss 3f
 
 * Push-pull unit, sel high sources into pos and sinks from neg
 .subckt dac1_unit pos neg sel selb vbp vbn vdd vss
-* 3.75 uA at about 0.35 V overdrive, for noise and 0.36 % matching
-XMsrc src vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The source is four copies of the reference's own device, two in series by two
+* in parallel. That keeps its W/L and threshold and halves the source's share of
+* the mismatch. One 4/8 um device of the same area has a lower threshold and
+* sourced 2.6 % less.
+XMsrc1 src vbp sa vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsrc2 sa vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsrc3 src vbp sb vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsrc4 sb vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * saturated when on, so the switch also cascodes the source
 XMsp pos selb src vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsn neg sel src vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMkn neg sel snk vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMkp pos selb snk vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 3.75 uA at about 0.3 V overdrive, long for matching
+* The sink stays one reference device. Four in series and parallel halve its
+* mismatch too, but double the load on vbn, and the sink-line amplifier then
+* slews vbn too slowly to settle within 250 ns.
 XMsnk snk vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 .ends
 

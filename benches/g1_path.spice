@@ -47,21 +47,15 @@ cheldn xheldn 0 0.3p
 .param back={22*ts+settle}
 vcode1 code1 0 pwl(0 {vdd} {down} {vdd} {down+edge} 0 {back} 0 {back+edge} {vdd})
 vcode2 code2 0 pwl(0 0 {up} 0 {up+edge} {vdd} {down} {vdd} {down+edge} 0)
-vcodeb1 codeb1 0 pwl(0 0 {down} 0 {down+edge} {vdd} {back} {vdd} {back+edge} 0)
-vcodeb2 codeb2 0 pwl(0 {vdd} {up} {vdd} {up+edge} 0 {down} 0 {down+edge} {vdd})
 vhigh codehigh 0 {vdd}
 vlow codelow 0 0
 rt0 codehigh t0 1k
 rt1 code1 t1 1k
 rt2 code2 t2 1k
 rt3 codelow t3 1k
-rtb0 codelow tb0 1k
-rtb1 codeb1 tb1 1k
-rtb2 codeb2 tb2 1k
-rtb3 codehigh tb3 1k
 
 * the path
-xsampler xheldp xheldn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
+xsampler xheldp xheldn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 xlast vcm vcm xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd 0 last_integrator

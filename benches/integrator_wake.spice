@@ -33,7 +33,7 @@ xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 + vcm ibo2 reset resetb bias_en bias_enb vdd 0 last_integrator
 
 * both sample-and-hold banks track X_Q and neither drives, as until run rises
-xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3 tb0 tb1 tb2 tb3
+xsampler xqp xqn vcm high low low high high low low high t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 
 * after a long power-down, with the quantizer's latches resolved

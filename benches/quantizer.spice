@@ -133,7 +133,7 @@ Cwiren xqn 0 15f
 Xdut xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vddq 0 quantizer
 
 * loads as in the loop: the sampler's banks and DAC3, the G1 network, the logic's input bridge
-Xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
+Xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 XRgp d3p rp 0 rppd w=0.5u l=26.8u b=0
 XRgn d3n rn 0 rppd w=0.5u l=26.8u b=0

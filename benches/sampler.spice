@@ -48,12 +48,8 @@ Bt0 t0 0 v = {vdd} / (1 + exp(-50 * (v(code) - (-1.5))))
 Bt1 t1 0 v = {vdd} / (1 + exp(-50 * (v(code) - (-0.5))))
 Bt2 t2 0 v = {vdd} / (1 + exp(-50 * (v(code) - (0.5))))
 Bt3 t3 0 v = {vdd} / (1 + exp(-50 * (v(code) - (1.5))))
-Btb0 tb0 0 v = {vdd} / (1 + exp(50 * (v(code) - (-1.5))))
-Btb1 tb1 0 v = {vdd} / (1 + exp(50 * (v(code) - (-0.5))))
-Btb2 tb2 0 v = {vdd} / (1 + exp(50 * (v(code) - (0.5))))
-Btb3 tb3 0 v = {vdd} / (1 + exp(50 * (v(code) - (1.5))))
 
-Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
+Xdut xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd 0 enhancement_sampler
 
 * G1 network: the R_g chain from each DAC3 output, C_g into the last integrator's virtual ground
@@ -69,7 +65,7 @@ Vsweep xstatic 0 0.55
 Voffset xstatic rstatic -10m
 Von on 0 {vdd}
 Voff off 0 0
-Xstatic xstatic xstatic vcm on off on off on off off on t0 t1 t2 t3 tb0 tb1 tb2 tb3
+Xstatic xstatic xstatic vcm on off on off on off off on t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rstatic rstatic gstatic gstatic s0 s1 vdd 0 enhancement_sampler
 Vground gstatic 0 {vdd/2}
 

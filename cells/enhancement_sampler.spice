@@ -79,7 +79,7 @@ Xsecond inner out second secondb vdd vss sampler_level_switch
 .ends sampler_level
 
 .subckt enhancement_sampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb
-+ t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss
++ t0 t1 t2 t3 vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss
 * bank A
 Xdriveta trka topa vdd vss sampler_gate_driver
 Xdrivetab trkab topab vdd vss sampler_gate_driver

@@ -25,7 +25,7 @@ xlast x1p x1n xqp xqn vg2p vg2n rp rn gp gn d3p d3n
 
 * quantizer and enhancement path
 xquantizer xqp xqn clkq ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vdd vss quantizer
-xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3
+xsampler xqp xqn vcm trka trkab drva drvab trkb trkbb drvb drvbb t0 t1 t2 t3
 + vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss enhancement_sampler
 
 * reference, bias and DACs

@@ -113,8 +113,12 @@ XR7 tapm2 tapm3 vss rppd w=50u l=19.8u b=0
 XR8 tapm3 vql vss rppd w=50u l=19.8u b=0
 
 * rail and tap decoupling
+* DAC3 takes its charge from vqh and returns it into vql in the same edge, so
+* the capacitor across the span holds the span four times better than the same
+* area to vss. The capacitors to vss stay for the common-mode loop.
 XC1 vqh vss cap_cmim w=115u l=115u
 XC2 vql vss cap_cmim w=115u l=115u
+XC7 vqh vql cap_cmim w=115u l=115u
 XC3 tap3 vss cap_cmim w=36.5u l=36.5u
 XC4 tap1 vss cap_cmim w=36.5u l=36.5u
 XC5 tapm1 vss cap_cmim w=36.5u l=36.5u
@@ -124,14 +128,17 @@ XC6 tapm3 vss cap_cmim w=36.5u l=36.5u
 * The trim device takes up the difference between the mirrored source and the
 * sink. The ladder's capacitance integrates it, so the amplifier is kept at low
 * gain (the resistor across the mirror) with its output pole above the loop's
-* crossover.
+* crossover. The capacitor in series with that resistor gives the amplifier its
+* full gain below about 0.8 MHz, since the trim current needed differs by corner
+* and the low gain alone left the middle 15 mV off vcm at slow and fast.
 XN6 ampsource sinkgate amptail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.14p pd=5.52u ps=8.28u
 XN7 amptail bias_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XN8 mirror middle ampsource vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.28p pd=9.52u ps=14.28u
 XN9 follow vcm ampsource vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.28p pd=9.52u ps=14.28u
 XP6 mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=0.76p as=0.76p pd=4.76u ps=4.76u
 XP7 follow mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=0.76p as=0.76p pd=4.76u ps=4.76u
-XRshunt follow mirror vss rppd w=0.5u l=190u b=0
+XRshunt follow lag vss rppd w=0.5u l=190u b=0
+XClag lag mirror cap_cmim w=36.5u l=36.5u
 XP8 follow bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * The ladder floats in power-down. The comparators' arms then hold it at the

@@ -138,22 +138,29 @@ left the G1 path at about 0.6 of its gain. R_g C_g is therefore Ts/8, which
 gives the planned gain and a pole near 0.16 in ``g1_path``.
 
 ``enhancement_sampler``: ``xqp xqn vcm trka trkab drva drvab trkb trkbb drvb
-drvbb t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql rp rn gp gn d3p
-d3n vdd vss``. While ``trka`` is high, bank A's top plate follows ``xqp`` and
-its bottom plate sits at ``vcm``, with the two sides' bottom plates shorted.
+drvbb t0 t1 t2 t3 vqh vqup vqmid vqdown vql rp rn gp gn d3p d3n vdd vss``.
+While ``trka`` is high, bank A's top plate follows ``xqp`` and its bottom
+plate sits at ``vcm``, with the two sides' bottom plates shorted.
 The bottom plates let go first, so the sample is taken on the bottom plate.
 While ``drva`` is high, the top plate goes to ``rp`` and the bottom plate to
 ``gp``. DAC3 takes ``d3p`` to the ladder level ``vcm + 0.1 V x code`` (``vqh``,
 ``vqup``, ``vqmid``, ``vqdown`` or ``vql``) and ``d3n`` to the level for minus
-the code, each through two switches in series driven by ``t`` and ``tb``.
+the code, each through two switches in series. The switches are driven by
+local inverters on ``t``, so the comparators' latches see one small load.
 
 ``quantizer``: ``xqp xqn clkq ib t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh tap2 middle
 tapm2 vql vcm vref bias_en bias_enb vdd vss``. On the rising edge of ``clkq``,
 ``tK`` goes high when ``xqp - xqn`` exceeds -0.3, -0.1, +0.1 and +0.3 V for
 K = 0 to 3, and the SR latches hold it until the next rising edge. The
 thresholds are ±vref/3 and ±vref, and ``vqh - vql`` is 4 vref/3 about ``vcm``.
-An amplifier holds vref/2 across three of the ladder's eight units, so the
-span is a ratio of resistors, and the ladder's middle is held at ``vcm``.
+An amplifier holds vref/2 across three units of the ladder's own kind below
+it, so the span is a ratio of resistors. A low-gain common-mode loop trims the
+ladder's source so that its middle sits at ``vcm``, and a capacitor in series
+with its load resistor gives that amplifier its full gain below about 0.8 MHz,
+so the middle stays within 2 mV of ``vcm`` at every corner once settled. DAC3
+takes its charge from ``vqh`` and returns it into ``vql`` within one edge, so a
+20 pF capacitor across the span, beside the ones from each rail to ``vss``,
+holds the span while the code swings.
 Each comparator sees X_Q minus its threshold through two rppd arms, so its
 single input pair balances at the threshold. ``tap2``, ``middle`` and
 ``tapm2`` are the ladder's levels for DAC3.
@@ -168,7 +175,11 @@ The bias generator, the reference amplifier that forces ``vref`` across R_ref
 bias_enb vdd vss``. ``sel`` passes a latch that is open while ``clkg`` is low
 for DAC1 and DAC2a, and a second latch makes the rising-edge copy for DAC2b.
 DAC2's units take gate lines of their own, made from DAC1's devices by ratios
-of identical devices, so that each unit sources what it sinks.
+of identical devices, so that each unit sources what it sinks. A DAC1 element's
+source is four copies of the reference's PMOS device, two in series by two in
+parallel, which keeps the reference's W/L and threshold and halves the source's
+mismatch. Its sink is one copy of the reference's NMOS device, since a larger
+sink would load ``vbn`` beyond what the sink-line amplifier settles in 250 ns.
 
 ``clocking``: ``clk pd clkg clkq trka trkab drva drvab trkb trkbb drvb drvbb
 lbias lreset_n lrun lsel0 lsel1 lsel2 lsel3 bias_en bias_enb reset resetb sel0

@@ -17,3 +17,5 @@ The capacitor is charged far from its final value while the ladder starts up, an
 ## X_Q's common mode at release does not follow the middle
 
 integrator_wake at slow still gives xq_cm_error_mv = 22.8 mV, the same as before, although the middle moved from -15.2 to +2.5 mV at reset release. At fast X_Q's common mode stays at +8.8 mV while the middle falls from +61 to +18 mV. While reset is high, X_Q is shorted to the last op-amp's virtual grounds, and those sit 25.6 mV below vcm at slow (x1's common mode is 8 mV below), so X_Q's common mode at release is set inside the last integrator, not by the comparators' arms. Run: private copies of the integrator_wake deck at each corner with the ladder's middle and the virtual grounds saved (schematic).
+
+In the whole circuit the middle averaged -2.2 mV against vcm over the 128 cycles at slow (a private copy of the dc_positive deck with the middle saved). last_output_cm there was 14.1 mV, against 11.5 mV with the previous design in the same bench. X_Q's common mode moves by up to 30 mV from one cycle to the next while converting, so its average follows neither the middle nor the reset condition closely. Run: `signoff sim signoff/praxel.toml dc_positive --corner slow --samples 0` on both designs (schematic).

@@ -6,11 +6,9 @@
 * tolerance of 100 fC instead of 10 fC cut the CPU time of a dc run by a
 * third with the same codes, X_Q spread and errors. With the earlier two-pair
 * comparators it gave wrong codes, so code_errors is watched at every corner.
-* reltol 2e-3 cuts the iterations by a further 14 to 15 % with the same mean
-* code, X_Q spread and release peak. A looser vntol (10 uV) and abstol
-* (100 pA) with it stopped on a time step at ff, 1.08 V, 0 C, as did
-* trapezoidal integration and a clock without breakpoints.
-.option klu chgtol=1e-13 reltol=2e-3
+* Trapezoidal integration, reltol 2e-3 and a clock without breakpoints each
+* stopped on a time step in some runs.
+.option klu chgtol=1e-13
 
 .param ts=31.25n
 

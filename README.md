@@ -148,8 +148,8 @@ the whole-circuit transient, each on a full dc_positive run at tt:
 | maximum step 2 ns instead of 1 ns | no change |
 | trapezoidal integration | 25 % less CPU, but stopped on a time step with chgtol 3e-14 |
 | chgtol 30 fC, 50 fC, 100 fC (default 10 fC) | 29, 34 and 33 % less CPU, same codes; with the earlier comparators 100 fC gave wrong codes, so 100 fC is kept with `code_errors` watched |
-| reltol 2e-3 | 14 to 19 % fewer iterations, same mean code, X_Q spread and release peak, kept |
-| vntol 10 uV and abstol 100 pA with it | 5 % fewer iterations, but stopped on a time step at ff, 1.08 V, 0 C and in two more runs, dropped |
+| reltol 2e-3 | 14 to 19 % fewer iterations with the same mean code, X_Q spread and release peak, but stopped on a time step in 3 of 16 runs of the crossings and duty-cycling benches, dropped |
+| vntol 10 uV and abstol 100 pA with it | 5 % fewer iterations, stopped on a time step in 3 more runs, dropped |
 | trtol 14, itl4 25 | no change in the iterations or time points |
 | bridge edges of 200 ps instead of 50 ps | 2 % fewer time points, not kept |
 | a clock from a smooth B source, without breakpoints | stopped on a time step |

@@ -283,19 +283,19 @@ lappend rows sense [mirrored {{n 3.8 1 1 vss vss vss} {n 3.8 1 1 fp s1 nb} {n 4.
     {n 8 1 1 cm ta xqp} {n 8 1 1 cmreference ta vcm}}]
 lappend rows tail [mirrored [list {n 10 1 1 vss vss vss} {n 10 1 1 ta s1 nb} $tail $tail $tail $tail] \
     {{n 10 1 1 nb s1 nb} {n 10.835 1 1 fixedtail s1 nb}}]
-lappend rows switch_n [mirrored {{n 1 0.5 1 x1p vgp reset} {n 0.5 1 1 vgp resetp reset} {n 1 0.5 1 resetp xqp bias_en}} \
-    [list {*}[lrepeat 4 {n 5 0.13 1 s1 vss bias_en}] {n 1 0.13 1 nb vss bias_enb} {n 1 0.5 1 vgp shorted reset} \
-     {n 1 0.5 1 shorted vgn bias_en} {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
+lappend rows switch_n [mirrored {{n 2 0.5 1 vgp resetp reset} {n 2 0.5 1 resetp xqp bias_en}} \
+    [list {*}[lrepeat 4 {n 5 0.13 1 s1 vss bias_en}] {n 1 0.13 1 nb vss bias_enb} \
+     {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
 lappend rows sink [mirrored [list {n 20 2 1 vss vss vss} $sink $sink_other $sink $sink_other $sink $sink_other \
     $sink $sink_other $sink] {{n 20 2 1 ns s2 ns}}]
 lappend rows output [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
-    {{p 1 0.13 1 ib vdd bias_en} {p 2 0.5 1 vgp shorted resetb} {p 2 0.5 1 shorted vgn bias_enb}}]
+    {{p 1 0.13 1 ib vdd bias_en}}]
 lappend rows load [mirrored [list $p_dummy {p 8 0.5 1 fp vdd cm} {p 8 0.5 1 fn vdd cm} \
     $load $load_other $load $load_other $load $load_other] \
     {{p 8 0.5 1 cmreference vdd cmreference} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 fixed vdd fixed}
      {p 8 0.5 1 fixed vdd fixed} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 cmreference vdd cmreference}}]
-lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 2 0.5 1 x1p vgp resetb} {p 0.5 1 1 vgp resetp resetb}
-    {p 2 0.5 1 resetp xqp bias_enb} {p 8 0.5 1 nb vdd ib} {p 8 0.5 1 ns vdd ib}} {{p 8 0.5 1 ib vdd ib}}]
+lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 4 0.5 1 vgp resetp resetb}
+    {p 4 0.5 1 resetp xqp bias_enb} {p 8 0.5 1 nb vdd ib} {p 8 0.5 1 ns vdd ib}} {{p 8 0.5 1 ib vdd ib}}]
 
 # rows from the bottom, a tie between each two
 set ties {}

@@ -52,8 +52,16 @@ proc device {generator name x y args} {
     return $extent
 }
 
-# units: n and p MOS, r rppd bars, c MIM units
-# n/p: w l nf even-strip odd-strip gate; r: w l top bottom; c: side top bottom
+# units: n and p MOS {kind w l nf strips gates}, r rppd bars {r w l top bottom},
+# c MIM units {c side top bottom}, t substrate or well ties {t vss} or {t vdd}.
+# A MIM with a fifth element of 1 takes its bottom plate out on the side of
+# its top plate.
+proc fet {kind w l nf even odd gate} {
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $odd : $even}]}
+    return [list $kind $w $l $nf $strips [lrepeat $nf $gate]]
+}
+
 proc unit_size {unit} {
     lassign $unit kind w l nf
     switch $kind {
@@ -61,6 +69,22 @@ proc unit_size {unit} {
         p {return [list [expr {$nf * ($l + 0.38) + 0.92}] [expr {$w + 0.7}] 0.0]}
         r {return [list $w [expr {$l + 0.86}] 0.48]}
         c {return [list [expr {$w + 1.2}] [expr {$w + 4.8}] 2.0]}
+        t {return {0.8 0 0.6}}
+    }
+}
+
+# nets that a unit takes to the channel below its row
+proc down_nets {unit flip} {
+    switch [lindex $unit 0] {
+        n - p {return [lindex $unit 5]}
+        r {return [list [lindex $unit 4]]}
+        c {
+            lassign $unit kind side top bottom together
+            set nets {}
+            if {$flip} {lappend nets $top}
+            if {($together eq "1") == $flip} {lappend nets $bottom}
+            return $nets
+        }
     }
 }
 
@@ -77,27 +101,31 @@ proc swap_net {net} {
 proc mirrored {left {centre {}}} {
     set right {}
     foreach unit [lreverse $left] {
-        set count [expr {[lindex $unit 0] in {n p} ? 3 : 2}]
-        set head [lrange $unit 0 end-$count]
-        set nets [lmap net [lrange $unit end-[expr {$count - 1}] end] {swap_net $net}]
-        if {$count == 3 && [lindex $unit 3] % 2} {
-            set nets [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]
+        switch [lindex $unit 0] {
+            n - p {
+                lassign $unit kind w l nf strips gates
+                set unit [list $kind $w $l $nf [lmap net [lreverse $strips] {swap_net $net}] \
+                    [lmap net [lreverse $gates] {swap_net $net}]]
+            }
+            r {set unit [lreplace $unit 3 4 [swap_net [lindex $unit 3]] [swap_net [lindex $unit 4]]]}
+            c {set unit [lreplace $unit 2 3 [swap_net [lindex $unit 2]] [swap_net [lindex $unit 3]]]}
         }
-        lappend right [concat $head $nets]
+        lappend right $unit
     }
     return [concat $left $centre $right]
 }
 
-# resistor chain: bar i meets bar i + 1 at the top for even i, else at the bottom
+# resistor chain with both ends at the top: bar i meets bar i + 1 at the
+# bottom for even i, else at the top
 proc chain {w l count first last prefix} {
     set bars {}
     for {set i 0} {$i < $count} {incr i} {
         set after [expr {$i == $count - 1 ? $last : "_$prefix$i"}]
         set before [expr {$i == 0 ? $first : "_$prefix[expr {$i - 1}]"}]
         if {$i % 2} {
-            lappend bars [list r $w $l $before $after]
-        } else {
             lappend bars [list r $w $l $after $before]
+        } else {
+            lappend bars [list r $w $l $before $after]
         }
     }
     return $bars
@@ -105,30 +133,29 @@ proc chain {w l count first last prefix} {
 
 # place a row of units and wire its terminals to tracks above and below
 proc row {name units start} {
-    global pitch gap nets tracks
+    global pitch gap nets tracks widest flipped raised
+    set flip [expr {$name in $flipped}]
     set total 0
     set height 0
     set previous {}
+    set below {}
     foreach unit $units {
         lassign [unit_size $unit] width tall space
         if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
         set total [expr {$total + $width}]
         set height [expr {max($height, $tall)}]
         set previous $space
-    }
-    set gates {}
-    foreach unit $units {
-        set net [lindex $unit end]
-        if {[string index $net 0] ne "_" && $net ni $gates} {lappend gates $net}
+        foreach net [down_nets $unit $flip] {
+            if {[string index $net 0] ne "_" && $net ni $below} {lappend below $net}
+        }
     }
     set slots 0
-    foreach net $gates {incr slots [expr {1 + 2 * [guard $net]}]}
+    foreach net $below {incr slots [expr {1 + 2 * [guard $net]}]}
     set base [expr {$start + $gap + $slots * $pitch + 0.3}]
     set up {}
     set down {}
     set x [expr {-$total / 2.0}]
     set y [expr {$base + $height / 2.0}]
-    global widest
     set widest [expr {max($widest, $total)}]
     set previous {}
     set index 0
@@ -137,28 +164,29 @@ proc row {name units start} {
         lassign [unit_size $unit] width tall space
         if {$previous ne ""} {set x [expr {$x + max($space, $previous)}]}
         set centre [expr {$x + $width / 2.0}]
+        set middle [expr {$name in $raised ? $y + ($height - $tall) / 2.0 : $y}]
         set cell ${name}_$index
         switch [lindex $unit 0] {
             n - p {
-                lassign $unit kind w l nf even odd gate
+                lassign $unit kind w l nf strips gates
                 set generator [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-                device $generator $cell $centre $y w $w l $l nf $nf topc 0 botc 1
+                device $generator $cell $centre $middle w $w l $l nf $nf topc 0 botc 1
                 set step [expr {$l + 0.38}]
                 for {set i 0} {$i <= $nf} {incr i} {
-                    set net [expr {$i % 2 ? $odd : $even}]
-                    lappend up [list $net [expr {$centre + ($i - $nf / 2.0) * $step}] [expr {$y + 0.095}] metal2]
+                    lappend up [list [lindex $strips $i] [expr {$centre + ($i - $nf / 2.0) * $step}] \
+                        [expr {$middle + 0.095}] metal2]
                 }
                 for {set i 0} {$i < $nf} {incr i} {
-                    lappend down [list $gate [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] \
-                        [expr {$y - $w / 2.0 - 0.125}] metal2]
+                    lappend down [list [lindex $gates $i] [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] \
+                        [expr {$middle - $w / 2.0 - 0.125}] metal2]
                 }
             }
             r {
                 lassign $unit kind w l top bottom
-                device rppd $cell $centre $y w $w l $l guard 0 bar 0 vias 0
+                device rppd $cell $centre $middle w $w l $l guard 0 bar 0 vias 0
                 set reach [expr {$l / 2.0 + ($w > 0.5 ? 0.28 : 0.24)}]
                 foreach {net side} [list $top 1 $bottom -1] {
-                    set ypad [expr {$y + $side * $reach}]
+                    set ypad [expr {$middle + $side * $reach}]
                     rect metal1 [expr {$centre - 0.23}] [expr {$ypad - 0.145}] [expr {$centre + 0.23}] [expr {$ypad + 0.145}]
                     if {[string index $net 0] eq "_"} {
                         dict lappend pads $net [list $centre $ypad]
@@ -170,21 +198,49 @@ proc row {name units start} {
                 }
             }
             c {
-                lassign $unit kind side top bottom
-                device cap_cmim $cell $centre $y w $side l $side
+                lassign $unit kind side top bottom together
+                device cap_cmim $cell $centre $middle w $side l $side
                 set half [expr {$side / 2.0 + 0.6}]
+                set toward [expr {$flip ? -1 : 1}]
                 # top plate: TopMetal1 tab to a TopVia1 on its own Metal5 island
-                set landing [expr {$y + $half + 0.9}]
-                rect metal6 [expr {$centre - 0.85}] $y [expr {$centre + 0.85}] [expr {$landing + 0.75}]
+                set landing [expr {$middle + $toward * ($half + 0.9)}]
+                rect metal6 [expr {$centre - 0.85}] $middle [expr {$centre + 0.85}] [expr {$landing + $toward * 0.75}]
                 rect metal5 [expr {$centre - 0.5}] [expr {$landing - 0.5}] [expr {$centre + 0.5}] [expr {$landing + 0.5}]
                 via via5 $centre $landing 0.8
                 via via4 $centre $landing
-                lappend up [list $top $centre $landing metal4]
-                # bottom plate: Metal5 tab
-                set landing [expr {$y - $half - 0.5}]
-                rect metal5 [expr {$centre - 0.3}] [expr {$y - $half + 0.1}] [expr {$centre + 0.3}] [expr {$landing - 0.15}]
-                via via4 $centre $landing
-                lappend down [list $bottom $centre $landing metal4]
+                set terminals [list [list $top $centre $landing metal4 $toward]]
+                # bottom plate: Metal5 tab, beside the top plate's tab when both
+                # leave on one side
+                if {$together eq "1"} {
+                    set tab [expr {$centre + ($centre < 0 ? -3.0 : 3.0)}]
+                } else {
+                    set tab $centre
+                    set toward [expr {-$toward}]
+                }
+                set landing [expr {$middle + $toward * ($half + 0.5)}]
+                rect metal5 [expr {$tab - 0.3}] [expr {$middle + $toward * ($half - 0.1)}] \
+                    [expr {$tab + 0.3}] [expr {$landing + $toward * 0.15}]
+                via via4 $tab $landing
+                lappend terminals [list $bottom $tab $landing metal4 $toward]
+                foreach terminal $terminals {
+                    if {[lindex $terminal end] > 0} {
+                        lappend up [lrange $terminal 0 3]
+                    } else {
+                        lappend down [lrange $terminal 0 3]
+                    }
+                }
+            }
+            t {
+                # a tie across the row, for the latch-up rule's 20 um
+                set net [lindex $unit 1]
+                lassign [expr {$net eq "vss" ? {psd psc} : {nsd nsc}}] diffusion contact
+                set top [expr {$y + $height / 2.0}]
+                set bottom [expr {$y - $height / 2.0}]
+                rect $diffusion [expr {$centre - 0.4}] $bottom [expr {$centre + 0.4}] $top
+                rect $contact [expr {$centre - 0.15}] [expr {$bottom + 0.25}] [expr {$centre + 0.15}] [expr {$top - 0.25}]
+                rect metal1 [expr {$centre - 0.25}] [expr {$bottom + 0.15}] [expr {$centre + 0.25}] [expr {$top - 0.15}]
+                via via1 $centre [expr {$top - 0.4}]
+                lappend up [list $net $centre [expr {$top - 0.4}] metal2]
             }
         }
         set x [expr {$x + $width}]
@@ -260,55 +316,65 @@ proc tie {kind y} {
 # units
 set dummy_bar {r 0.5 6.7 vss vss}
 set long_dummy {r 0.5 78.575 vss vss}
-set pair_dummy {n 8 0.7 1 vss vss vss}
-set A {n 8 0.7 1 fn tail vgp}
-set B {n 8 0.7 1 fp tail vgn}
-set sink {n 20 2 2 s2 xqp ns}
-set sink_other {n 20 2 2 s2 xqn ns}
-set tail {n 10 1 1 tail s1 nb}
-set driver {p 8 0.5 4 vdd xqp fp}
-set load {p 8 0.5 1 fp vdd fixed}
-set load_other {p 8 0.5 1 fn vdd fixed}
-set p_dummy {p 8 0.5 1 vdd vdd vdd}
+set pair_dummy [fet n 8 0.7 1 vss vss vss]
+set A [fet n 8 0.7 1 fn tail vgp]
+set B [fet n 8 0.7 1 fp tail vgn]
+set tail [fet n 10 1 1 tail s1 nb]
+set C_F {c 7.4 vgp xqp}
+set C_ff {c 7.4 x1p vgp 1}
+set C_g {c 7.4 gp vgp 1}
+set dummy_cap {c 7.4 vss vss}
+
+# The arrays that need no unit matching are wide fingers, since the
+# extraction simulates every finger as a transistor of its own.
+set sink [fet n 45 2 8 s2 xqp ns]
+set driver [fet p 48 0.5 6 vdd xqp fp]
+
+# reset switch and its power-down switch in series, vgp outermost
+set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en}}
+set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb}}
 
 set rows {}
-lappend rows resistor_g [mirrored [list $dummy_bar {*}[chain 0.5 6.7 4 d3p rp rgP]]]
-lappend rows resistor_1 [mirrored [list $long_dummy {*}[chain 0.5 78.575 16 x1p vgp r1P]]]
-lappend rows capacitor_2 [mirrored {{c 7.4 vss vss} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp} {c 7.4 vgp xqp}}]
-lappend rows capacitor_1 [mirrored {{c 7.4 vss vss} {c 7.4 gp vgp} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp}}]
-lappend rows miller [mirrored {{r 1 2 fp zp} {c 14 zp xqp}}]
-lappend rows pair_1 [mirrored [list $pair_dummy $A $B]]
-lappend rows pair_2 [mirrored [list $pair_dummy $B $A]]
-lappend rows sense [mirrored {{n 3.8 1 1 vss vss vss} {n 3.8 1 1 fp s1 nb} {n 4.335 0.7 1 fixed fixedtail vgp}
-    {n 8 1 1 cm ta xqp} {n 8 1 1 cmreference ta vcm}}]
-lappend rows tail [mirrored [list {n 10 1 1 vss vss vss} {n 10 1 1 ta s1 nb} $tail $tail $tail $tail] \
-    {{n 10 1 1 nb s1 nb} {n 10.835 1 1 fixedtail s1 nb}}]
-lappend rows switch_n [mirrored {{n 2 0.5 1 vgp resetp reset} {n 2 0.5 1 resetp xqp bias_en}} \
-    [list {*}[lrepeat 4 {n 5 0.13 1 s1 vss bias_en}] {n 1 0.13 1 nb vss bias_enb} \
-     {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
-lappend rows sink [mirrored [list {n 20 2 1 vss vss vss} $sink $sink_other $sink $sink_other $sink $sink_other \
-    $sink $sink_other $sink] {{n 20 2 1 ns s2 ns}}]
-lappend rows output [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
-    {{p 1 0.13 1 ib vdd bias_en}}]
-lappend rows load [mirrored [list $p_dummy {p 8 0.5 1 fp vdd cm} {p 8 0.5 1 fn vdd cm} \
-    $load $load_other $load $load_other $load $load_other] \
-    {{p 8 0.5 1 cmreference vdd cmreference} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 fixed vdd fixed}
-     {p 8 0.5 1 fixed vdd fixed} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 cmreference vdd cmreference}}]
-lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 4 0.5 1 vgp resetp resetb}
-    {p 4 0.5 1 resetp xqp bias_enb} {p 8 0.5 1 nb vdd ib} {p 8 0.5 1 ns vdd ib}} {{p 8 0.5 1 ib vdd ib}}]
+lappend rows resistor [mirrored [list $dummy_bar {*}[chain 0.5 6.7 4 d3p rp rgP] \
+    $long_dummy {*}[chain 0.5 78.575 16 x1p vgp r1P]]]
+lappend rows capacitor_1 [mirrored [list $dummy_cap $C_F $C_ff $C_g $C_F]]
+lappend rows capacitor_2 [mirrored [list $dummy_cap $C_g $C_F $C_ff $C_g]]
+lappend rows pair_1 [mirrored [list $pair_dummy $A $B] [list [fet n 4.335 0.7 1 fixed fixedtail vgp]]]
+lappend rows pair_2 [mirrored [list $reset_n $pair_dummy $B $A] [list [fet n 4.335 0.7 1 fixed fixedtail vgn]]]
+lappend rows pmos [mirrored [list {t vdd} $reset_p $driver {t vdd} {c 14 zp xqp 1} [fet p 1 0.13 1 fp vdd bias_en] \
+    [fet p 16 0.5 1 fp vdd cm] [fet p 16 0.5 3 fp vdd fixed] {t vdd} [fet p 8 0.5 1 nb vdd ib] [fet p 8 0.5 1 ns vdd ib]] \
+    [list [fet p 16 0.5 1 fixed vdd fixed] [fet p 16 0.5 1 cm vdd cm] [fet p 16 0.5 1 cmreference vdd cmreference] \
+     [fet p 8 0.5 1 ib vdd ib] [fet p 1 0.13 1 ib vdd bias_en]]]
+lappend rows nmos [mirrored [list {r 1 2 fp zp} {t vss} $sink {t vss} [fet n 10 2 1 ns s2 ns] [fet n 20 0.13 1 s2 vss bias_en] \
+    [fet n 10 0.13 1 s1 vss bias_en] [fet n 3.8 1 1 vss vss vss] [fet n 3.8 1 1 fp s1 nb] [fet n 8 1 1 cm ta xqp] \
+    [fet n 8 1 1 cmreference ta vcm] {t vss} [fet n 10 1 1 vss vss vss] [fet n 10 1 1 ta s1 nb] $tail $tail $tail $tail] \
+    [list [fet n 1 0.13 1 nb vss bias_enb] [fet n 10 1 1 nb s1 nb] [fet n 10.835 1 1 fixedtail s1 nb] \
+     [fet n 1 0.13 1 ns vss bias_enb]]]
 
-# rows from the bottom, a tie between each two
+# The capacitor rows face each other with their xqp plates, and the resistor
+# row turns its ends up, so vgp and xqp never share a channel there.
+set flipped {capacitor_1}
+set raised {resistor}
+set wells {pmos}
+
+# rows from the bottom, a tie between each two; the n well holds the pmos row
 set ties {}
 set y 0
+set inside 0
 foreach {name units} $rows {
-    if {$name eq "output"} {
+    set pmos [expr {$name in $wells}]
+    if {$pmos && !$inside} {
         set well_bottom [expr {$y + 1.0}]
         set y [tie n [expr {$y + 1.5}]]
+    } elseif {$inside && !$pmos} {
+        set well_top [expr {$y + 0.3}]
+        set y [tie p [expr {$y + 1.5}]]
     }
+    set inside $pmos
     set y [row $name $units $y]
-    set y [tie [expr {$name in {output load bias} ? "n" : "p"}] $y]
+    set y [tie [expr {$pmos ? "n" : "p"}] $y]
 }
-set well_top [expr {$y + 0.3}]
+if {$inside} {set well_top [expr {$y + 0.3}]}
 set height [expr {$y + 1.5}]
 
 # columns: p-side nets to the left, n-side nets to the right, from the core

@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl layout logic-bench sine test unit signoff loop crossings duty-corners long-sine
+.PHONY: all deps rtl layout extract logic-bench sine test unit signoff loop crossings duty-corners long-sine
 
 all: rtl
 
@@ -29,6 +29,14 @@ $(BUILD)/layout/last_integrator.gds: layout/last_integrator.tcl scripts/extblock
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/last_integrator.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	$(PYTHON_EXE) scripts/extblock.py $@ last_integrator
+
+# the extracted netlist that the models configuration simulates, one
+# instance for each group of parallel fingers
+extract: $(BUILD)/extracted/last_integrator.merged.spice
+
+$(BUILD)/extracted/last_integrator.merged.spice: $(BUILD)/layout/last_integrator.gds cells/last_integrator.spice cells/opamp.spice scripts/merge_fingers.py
+	signoff extract signoff/last_integrator.toml last_integrator
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/last_integrator.spice $@
 
 # self-checking RTL bench, run by signoff as the bench logic
 logic-bench:
@@ -66,7 +74,7 @@ duty-corners: rtl
 unit: deps
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

@@ -12,7 +12,6 @@ set pitch 0.8
 set spread 1.2
 set gap 0.8
 set nets {}
-set widest 0
 set tracks [dict create]
 set made [dict create]
 
@@ -52,7 +51,8 @@ proc device {generator name x y args} {
     return $extent
 }
 
-# units: n and p MOS {kind w l nf strips gates}, r rppd bars {r w l top bottom},
+# units: n and p MOS {kind w l nf strips gates}, with "top" after them to sit
+# at the row's top edge, r rppd bars {r w l top bottom},
 # c MIM units {c side top bottom}, t substrate or well ties {t vss} or {t vdd}.
 # A MIM with a fifth element of 1 takes its bottom plate out on the side of
 # its top plate.
@@ -70,7 +70,21 @@ proc unit_size {unit} {
         r {return [list $w [expr {$l + 0.86}] 0.48]}
         c {return [list [expr {$w + 1.2}] [expr {$w + 4.8}] 2.0]}
         t {return {0.8 0 0.6}}
+        fill {return {0 0 0}}
     }
+}
+
+# width of a row before its fill, which takes the row out to the widest one
+proc row_width {units} {
+    set total 0
+    set previous {}
+    foreach unit $units {
+        lassign [unit_size $unit] width tall space
+        if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
+        set total [expr {$total + $width}]
+        set previous $space
+    }
+    return $total
 }
 
 # nets that a unit takes to the channel below its row
@@ -103,9 +117,9 @@ proc mirrored {left {centre {}}} {
     foreach unit [lreverse $left] {
         switch [lindex $unit 0] {
             n - p {
-                lassign $unit kind w l nf strips gates
+                lassign $unit kind w l nf strips gates place
                 set unit [list $kind $w $l $nf [lmap net [lreverse $strips] {swap_net $net}] \
-                    [lmap net [lreverse $gates] {swap_net $net}]]
+                    [lmap net [lreverse $gates] {swap_net $net}] {*}$place]
             }
             r {set unit [lreplace $unit 3 4 [swap_net [lindex $unit 3]] [swap_net [lindex $unit 4]]]}
             c {set unit [lreplace $unit 2 3 [swap_net [lindex $unit 2]] [swap_net [lindex $unit 3]]]}
@@ -135,16 +149,14 @@ proc chain {w l count first last prefix} {
 proc row {name units start} {
     global pitch gap nets tracks widest flipped raised
     set flip [expr {$name in $flipped}]
-    set total 0
+    set total [row_width $units]
+    set fills [llength [lsearch -all -index 0 $units fill]]
+    set stretch [expr {$fills ? ($widest - $total) / $fills : 0}]
+    set total [expr {$total + $fills * $stretch}]
     set height 0
-    set previous {}
     set below {}
     foreach unit $units {
-        lassign [unit_size $unit] width tall space
-        if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
-        set total [expr {$total + $width}]
-        set height [expr {max($height, $tall)}]
-        set previous $space
+        set height [expr {max($height, [lindex [unit_size $unit] 1])}]
         foreach net [down_nets $unit $flip] {
             if {[string index $net 0] ne "_" && $net ni $below} {lappend below $net}
         }
@@ -156,15 +168,18 @@ proc row {name units start} {
     set down {}
     set x [expr {-$total / 2.0}]
     set y [expr {$base + $height / 2.0}]
-    set widest [expr {max($widest, $total)}]
     set previous {}
     set index 0
     set pads {}
     foreach unit $units {
         lassign [unit_size $unit] width tall space
+        if {[lindex $unit 0] eq "fill"} {set width $stretch}
         if {$previous ne ""} {set x [expr {$x + max($space, $previous)}]}
         set centre [expr {$x + $width / 2.0}]
-        set middle [expr {$name in $raised ? $y + ($height - $tall) / 2.0 : $y}]
+        set middle $y
+        if {$name in $raised || [lindex $unit 0] in {n p} && [lindex $unit 6] eq "top"} {
+            set middle [expr {$y + ($height - $tall) / 2.0}]
+        }
         set cell ${name}_$index
         switch [lindex $unit 0] {
             n - p {
@@ -263,24 +278,51 @@ proc guard {net} {
     return [expr {$net in {vgp vgn} ? 3 : $net in {gp gn} ? 1 : 0}]
 }
 
-# one track per net beside the row, each terminal reached by a stub
+# column side of a net: p-side nets to the left, n-side nets to the right
+proc column_side {net} {
+    global partner
+    if {![dict exists $partner $net]} {return 0}
+    return [expr {[string index $net end] eq "p" || $net eq "ta" ? -1 : 1}]
+}
+
+# One track per net beside the row, each terminal reached by a stub. Nets
+# that reach least far in take the tracks next to the row, so that few stubs
+# cross another net's track, and a net shares its track with its mirror image.
 proc channel {terminals edge direction} {
     global pitch gap nets tracks
-    set order {}
+    if {![llength $terminals]} {return $edge}
+    set span [dict create]
     foreach terminal $terminals {
-        set net [lindex $terminal 0]
-        if {$net ni $order} {lappend order $net}
+        lassign $terminal net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
     }
-    if {![llength $order]} {return $edge}
+    set reach {}
+    dict for {net range} $span {
+        lassign $range low high
+        lappend reach [list $net [expr {$low > 0 ? $low : $high < 0 ? -$high : 0}]]
+    }
     set level [dict create]
     set y [expr {$edge + $direction * $gap}]
-    foreach net $order {
+    foreach item [lsort -real -decreasing -index 1 $reach] {
+        set net [lindex $item 0]
+        if {[dict exists $level $net]} continue
         set guard [guard $net]
-        set y [expr {$y + $direction * $pitch * $guard}]
+        # the track next to the row keeps its stubs short instead
+        if {[dict size $level]} {set y [expr {$y + $direction * $pitch * $guard}]}
         dict set level $net $y
+        set mirror [swap_net $net]
+        if {[column_side $net] && [dict exists $span $mirror]} {
+            lassign [dict get $span $net] low high
+            set side [column_side $net]
+            if {$side * $low > 0 && $side * $high > 0 && [lindex $item 1] > 1.0} {dict set level $mirror $y}
+        }
         set y [expr {$y + $direction * $pitch * (1 + $guard)}]
     }
-    set span [dict create]
     foreach terminal $terminals {
         lassign $terminal net x from layer
         set at [dict get $level $net]
@@ -290,12 +332,6 @@ proc channel {terminals edge direction} {
         } else {
             rect metal4 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$at + $direction * 0.15}]
             via via3 $x $at
-        }
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] low high
-            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set span $net [list $x $x]
         }
     }
     dict for {net range} $span {
@@ -314,7 +350,6 @@ proc tie {kind y} {
 }
 
 # units
-set dummy_bar {r 0.5 6.7 vss vss}
 set long_dummy {r 0.5 78.575 vss vss}
 set pair_dummy [fet n 8 0.7 1 vss vss vss]
 set A [fet n 8 0.7 1 fn tail vgp]
@@ -325,39 +360,45 @@ set C_ff {c 7.4 x1p vgp 1}
 set C_g {c 7.4 gp vgp 1}
 set dummy_cap {c 7.4 vss vss}
 
-# The arrays that need no unit matching are wide fingers, since the
-# extraction simulates every finger as a transistor of its own.
-set sink [fet n 45 2 8 s2 xqp ns]
-set driver [fet p 48 0.5 6 vdd xqp fp]
+# Fingers are as wide as the schematic's devices, since the kit's model
+# gives a narrower finger a higher threshold: sinks of 45 um fingers under a
+# diode of 10 um ones carried 64 % more current.
+set sink [fet n 20 2 18 s2 xqp ns]
+set driver [fet p 8 0.5 36 vdd xqp fp]
 
-# reset switch and its power-down switch in series, vgp outermost
-set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en}}
-set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb}}
+# The reset switch and its power-down switch are in series, vgp outermost.
+# They sit at the top of their rows, since the awake switch joins resetp to
+# xqp and what runs beside vgp from either adds to C_F.
+set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en} top}
+set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb} top}
 
 set rows {}
-lappend rows resistor [mirrored [list $dummy_bar {*}[chain 0.5 6.7 4 d3p rp rgP] \
-    $long_dummy {*}[chain 0.5 78.575 16 x1p vgp r1P]]]
+lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 78.575 16 vgp x1p r1P] \
+    $long_dummy {*}[chain 0.5 6.7 4 d3p rp rgP]]]
 lappend rows capacitor_1 [mirrored [list $dummy_cap $C_F $C_ff $C_g $C_F]]
 lappend rows capacitor_2 [mirrored [list $dummy_cap $C_g $C_F $C_ff $C_g]]
 lappend rows pair_1 [mirrored [list $pair_dummy $A $B] [list [fet n 4.335 0.7 1 fixed fixedtail vgp]]]
-lappend rows pair_2 [mirrored [list $reset_n $pair_dummy $B $A] [list [fet n 4.335 0.7 1 fixed fixedtail vgn]]]
-lappend rows pmos [mirrored [list {t vdd} $reset_p $driver {t vdd} {c 14 zp xqp 1} [fet p 1 0.13 1 fp vdd bias_en] \
-    [fet p 16 0.5 1 fp vdd cm] [fet p 16 0.5 3 fp vdd fixed] {t vdd} [fet p 8 0.5 1 nb vdd ib] [fet p 8 0.5 1 ns vdd ib]] \
-    [list [fet p 16 0.5 1 fixed vdd fixed] [fet p 16 0.5 1 cm vdd cm] [fet p 16 0.5 1 cmreference vdd cmreference] \
+lappend rows pair_2 [mirrored [list $reset_n {fill} $pair_dummy $B $A] [list [fet n 4.335 0.7 1 fixed fixedtail vgn]]]
+lappend rows output [mirrored [list $reset_p {fill} $driver]]
+lappend rows load [mirrored [list [fet p 1 0.13 1 fp vdd bias_en] [fet p 8 0.5 2 fp vdd cm] \
+    [fet p 8 0.5 6 fp vdd fixed] [fet p 8 0.5 1 nb vdd ib] [fet p 8 0.5 1 ns vdd ib]] \
+    [list [fet p 8 0.5 2 cm vdd cm] [fet p 8 0.5 2 fixed vdd fixed] [fet p 8 0.5 2 cmreference vdd cmreference] \
      [fet p 8 0.5 1 ib vdd ib] [fet p 1 0.13 1 ib vdd bias_en]]]
-lappend rows nmos [mirrored [list {r 1 2 fp zp} {t vss} $sink {t vss} [fet n 10 2 1 ns s2 ns] [fet n 20 0.13 1 s2 vss bias_en] \
-    [fet n 10 0.13 1 s1 vss bias_en] [fet n 3.8 1 1 vss vss vss] [fet n 3.8 1 1 fp s1 nb] [fet n 8 1 1 cm ta xqp] \
-    [fet n 8 1 1 cmreference ta vcm] {t vss} [fet n 10 1 1 vss vss vss] [fet n 10 1 1 ta s1 nb] $tail $tail $tail $tail] \
-    [list [fet n 1 0.13 1 nb vss bias_enb] [fet n 10 1 1 nb s1 nb] [fet n 10.835 1 1 fixedtail s1 nb] \
-     [fet n 1 0.13 1 ns vss bias_enb]]]
+lappend rows sink [mirrored [list $sink [fet n 20 0.13 1 s2 vss bias_en]] \
+    [list [fet n 1 0.13 1 ns vss bias_enb] [fet n 20 2 1 ns s2 ns]]]
+lappend rows tail [mirrored [list {c 14 zp xqp} {r 1 2 zp fp} [fet n 10 0.13 1 s1 vss bias_en] \
+    [fet n 3.8 1 1 vss vss vss] [fet n 3.8 1 1 fp s1 nb] [fet n 8 1 1 cm ta xqp] [fet n 8 1 1 cmreference ta vcm] \
+    [fet n 10 1 1 vss vss vss] [fet n 10 1 1 ta s1 nb] $tail $tail $tail $tail] \
+    [list [fet n 1 0.13 1 nb vss bias_enb] [fet n 10 1 1 nb s1 nb] [fet n 10.835 1 1 fixedtail s1 nb]]]
 
 # The capacitor rows face each other with their xqp plates, and the resistor
 # row turns its ends up, so vgp and xqp never share a channel there.
 set flipped {capacitor_1}
 set raised {resistor}
-set wells {pmos}
+set wells {output load}
 
-# rows from the bottom, a tie between each two; the n well holds the pmos row
+# rows from the bottom, a tie between each two; the n well holds the PMOS rows
+set widest [tcl::mathfunc::max {*}[lmap {name units} $rows {row_width $units}]]
 set ties {}
 set y 0
 set inside 0
@@ -385,8 +426,8 @@ set right {shield vgn shield gn shield}
 set shared 0
 foreach net $nets {
     if {$net in {vdd vss vgp vgn gp gn}} continue
-    if {[dict exists $partner $net]} {
-        if {[string index $net end] eq "p" || $net eq "ta"} {lappend left $net} else {lappend right $net}
+    if {[column_side $net]} {
+        if {[column_side $net] < 0} {lappend left $net} else {lappend right $net}
     } elseif {[incr shared] % 2} {
         lappend left $net
     } else {

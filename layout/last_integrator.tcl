@@ -53,9 +53,9 @@ proc device {generator name x y args} {
 
 # units: n and p MOS {kind w l nf strips gates}, with "top" after them to sit
 # at the row's top edge, r rppd bars {r w l top bottom},
-# c MIM units {c side top bottom}, t substrate or well ties {t vss} or {t vdd}.
-# A MIM with a fifth element of 1 takes its bottom plate out on the side of
-# its top plate.
+# c MIM units {c side top bottom}, and fill, which takes the row out to the
+# widest one. A MIM with a fifth element of 1 takes its bottom plate out on
+# the side of its top plate.
 proc fet {kind w l nf even odd gate} {
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $odd : $even}]}
@@ -69,12 +69,11 @@ proc unit_size {unit} {
         p {return [list [expr {$nf * ($l + 0.38) + 0.92}] [expr {$w + 0.7}] 0.0]}
         r {return [list $w [expr {$l + 0.86}] 0.48]}
         c {return [list [expr {$w + 1.2}] [expr {$w + 4.8}] 2.0]}
-        t {return {0.8 0 0.6}}
         fill {return {0 0 0}}
     }
 }
 
-# width of a row before its fill, which takes the row out to the widest one
+# width of a row without its fill
 proc row_width {units} {
     set total 0
     set previous {}
@@ -245,18 +244,6 @@ proc row {name units start} {
                     }
                 }
             }
-            t {
-                # a tie across the row, for the latch-up rule's 20 um
-                set net [lindex $unit 1]
-                lassign [expr {$net eq "vss" ? {psd psc} : {nsd nsc}}] diffusion contact
-                set top [expr {$y + $height / 2.0}]
-                set bottom [expr {$y - $height / 2.0}]
-                rect $diffusion [expr {$centre - 0.4}] $bottom [expr {$centre + 0.4}] $top
-                rect $contact [expr {$centre - 0.15}] [expr {$bottom + 0.25}] [expr {$centre + 0.15}] [expr {$top - 0.25}]
-                rect metal1 [expr {$centre - 0.25}] [expr {$bottom + 0.15}] [expr {$centre + 0.25}] [expr {$top - 0.15}]
-                via via1 $centre [expr {$top - 0.4}]
-                lappend up [list $net $centre [expr {$top - 0.4}] metal2]
-            }
         }
         set x [expr {$x + $width}]
         set previous $space
@@ -350,7 +337,7 @@ proc tie {kind y} {
 }
 
 # units
-set long_dummy {r 0.5 78.575 vss vss}
+set long_dummy {r 0.5 39.03 vss vss}
 set pair_dummy [fet n 8 0.7 1 vss vss vss]
 set A [fet n 8 0.7 1 fn tail vgp]
 set B [fet n 8 0.7 1 fp tail vgn]
@@ -372,8 +359,10 @@ set driver [fet p 8 0.5 36 vdd xqp fp]
 set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en} top}
 set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb} top}
 
+# R1 is 32 bars a side. Each bar's heads add 140 Ohm, so the bars are 8 um
+# shorter in all than the schematic's 1257.2 um, which keeps its 639 kOhm.
 set rows {}
-lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 78.575 16 vgp x1p r1P] \
+lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 39.03 32 vgp x1p r1P] \
     $long_dummy {*}[chain 0.5 6.7 4 d3p rp rgP]]]
 lappend rows capacitor_1 [mirrored [list $dummy_cap $C_F $C_ff $C_g $C_F]]
 lappend rows capacitor_2 [mirrored [list $dummy_cap $C_g $C_F $C_ff $C_g]]

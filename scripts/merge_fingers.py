@@ -3,13 +3,20 @@
 Magic extracts every finger as a transistor of its own. Fingers with the same
 nets, W and L become one instance with m, whose junction areas and perimeters
 are the mean of the fingers', and transistors with all four terminals on one
-net are dropped. Every other line is kept as it is.
+net are dropped.
+
+Magic also leaves each rppd body as a net of its own that reaches no device,
+with its capacitance to the substrate and to the next bar. Such nets have no
+DC path, and with them a whole-circuit transient stopped on a time step, so
+their capacitors are dropped too (the kit's rppd model has its own body
+capacitance). Every other line is kept as it is.
 """
 
 import argparse
 import re
 from collections import OrderedDict
 
+DEVICE = re.compile(r"^X\S+\s+(.*?)\s+(sg13_\w+|rppd|cap_cmim)\s", re.IGNORECASE)
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos\w*)\s+(.*)$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -56,6 +63,23 @@ def merge(lines):
     return kept
 
 
+def drop_floating(lines):
+    reached = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            reached.update(line.split()[2:])
+        match = DEVICE.match(line)
+        if match:
+            reached.update(match.group(1).split())
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("C") and not set(fields[1:3]) <= reached:
+            continue
+        kept.append(line)
+    return kept
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
@@ -63,7 +87,7 @@ def main():
     arguments = parser.parse_args()
     with open(arguments.netlist) as source:
         lines = source.readlines()
-    merged = merge(lines)
+    merged = drop_floating(merge(lines))
     with open(arguments.merged, "w") as target:
         target.write(merged[0])
         target.write(f"* parallel fingers merged by scripts/merge_fingers.py from {arguments.netlist}\n")

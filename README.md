@@ -29,8 +29,8 @@ areas and estimated wire loads) in `signoff run signoff/praxel.toml` of the
 committed design (fixed seeds, so `make test` repeats them; its report is
 `build/signoff/praxel/report.json`).
 The last integrator is drawn, and the rows marked extracted were run with
-its extracted netlist by `signoff sim` (see doc/design.rst, Layout of the last
-integrator). The Python model is not built yet.
+its extracted netlist, parallel fingers merged, by `signoff sim` (see
+doc/design.rst, Layout of the last integrator). The Python model is not built yet.
 The whole-circuit benches start from power-down with every bias line and
 rail discharged, release `pd` at 400 ns, and measure over the 128 cycles
 after `data_valid`. The mismatch samples are three fixed seeds a corner.
@@ -47,9 +47,9 @@ after `data_valid`. The mismatch samples are three fixed seeds a corner.
 | power while converting | ≤ 4.2 mW | 3.55 mW | (2.65 mW) | (4.64 mW) | met |
 | powerdown_current | ≤ 5 uA | (1.10 uA) | (0.92 uA) | 3.78 uA | met |
 | pm_first, first op-amp in its loaded loop | ≥ 55° | 74.9° | 79.0° | 71.0° | met |
-| pm_last, last op-amp in its loaded loop | ≥ 55° | 72.6° | 73.5° | 71.6° | met (extracted) |
+| pm_last, last op-amp in its loaded loop | ≥ 55° | 73.0° | 73.9° | 72.3° | met (extracted) |
 | cm_pm_first | ≥ 45° | 83.6° | 85.5° | 82.0° | met |
-| cm_pm_last | ≥ 45° | 64.2° | 66.9° | 62.9° | met (extracted) |
+| cm_pm_last | ≥ 45° | 62.1° | 64.9° | 60.5° | met (extracted) |
 | pm_reference | ≥ 45° | 56.3° | 60.2° | 58.7° | met |
 | pm_sink_line | ≥ 45° | 56.3° | 53.6° | 60.5° | met |
 | pm_ladder | ≥ 45° | 68.7° | 64.2° | 78.1° | met |
@@ -74,7 +74,7 @@ Rows of our own, each covering a fault of a review (doc/design_review.rst):
 | comparator offset sigma, 4 samples | ≤ 15 mV | 13.6 mV | | | met |
 | sampler hold error | ≤ 10 mV | 4.3 mV | 7.0 mV | 7.4 mV | met |
 | DAC3 current between ladder taps | ≤ 0.1 uA | 0.001 uA | 0.000 uA | 0.019 uA | met |
-| G1 path gain, pole (g1_path) | 0.95 to 1.05, 0.04 to 0.24 | 0.932, 0.167 (extracted) | 0.966, 0.195 (schematic) | 0.962, 0.156 (schematic) | gain missed at tt (extracted), doc/notes/layout-virtual-ground-coupling.md |
+| G1 path gain, pole (g1_path, extracted) | 0.95 to 1.05, 0.04 to 0.24 | 0.954, 0.166 | 0.967, 0.207 | 0.961, 0.165 | met, 0.4 % above the limit at tt (0.955 on the schematic) |
 | reference offset, systematic | ±1 mV | -0.22 mV | -0.34 mV | -0.23 mV | met |
 | reference offset with mismatch, DAC1 element matching, vcm while waking | | | | | open |
 | bias lines settled from bias_en | ≤ 250 ns | 217 ns | 230 ns | 213 ns | met |
@@ -105,6 +105,9 @@ Two commands do all set-up and checking:
 | `make sine` | builds the logic, runs the whole circuit at typical with a 250 kHz -3 dBFS sine through `signoff sim`, and plots its codes and X_Q to `doc/sine_tt.png` |
 | `make test` | builds the logic, runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
+Before a bench is run by hand with `signoff sim`, `make rtl extract` builds
+the logic, draws the last integrator and writes its merged extracted netlist.
+
 Longer runs outside CI write a page each to `doc/`: `make crossings` (the
 DC benches at six crossings of process, supply, temperature and passives),
 `make duty-corners` (duty cycling and overload at slow and fast) and `make
@@ -128,7 +131,7 @@ Results, with eight runs at once on 8 cores.
 | Bench | Runs | CPU each |
 |---|---|---|
 | dc_positive, dc_negative (5.3 us, 3 corners and 3 mismatch samples a corner) | 24 | 386 to 450 s |
-| dc_positive with the extracted last integrator (tt, no mismatch, `signoff sim`, two runs on the machine at once) | 1 | 651 s |
+| dc_positive with the extracted last integrator, fingers merged (tt, no mismatch, `signoff sim`, at the same time as the schematic's 330.5 s) | 1 | 338.5 s |
 | sine (5.3 us, tt) | 1 | 433 s |
 | duty_cycle (7.6 us, tt) | 1 | 527 s |
 | overload (5.7 us, tt) | 1 | 421 s |
@@ -162,7 +165,7 @@ threshold search needs reltol 1e-4.
 | `layout/` | the Magic script that draws the last integrator (`make layout`) |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
 | `model/` | the loop coefficients and a time-stepped loop in Python |
-| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages and the plot |
+| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots and the finger merge of the extracted netlist |
 | `crossings/` | the configuration of the runs outside CI (crossings, duty cycling at slow and fast, the long sine) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |

@@ -24,7 +24,7 @@ What was changed:
 - `make extract` runs `signoff extract` and then `scripts/merge_fingers.py`, which merges every group of parallel fingers (the same four nets, W and L) into one instance with m and drops the dummies with all four terminals on one net. The wiring capacitors stay, except those on the rppd bodies, which Magic leaves as nets of their own with no DC path. With those in, the merged netlist stopped on a time step at 4.70 us.
 - `extracted` in the last_integrator cell of `signoff/praxel.toml` makes the models configuration simulate the merged netlist, which signoff matches against the schematic.
 
-The merged block has 45 transistors. On g1_path at tt the merged and the finger-by-finger netlists gave the same g1_gain to six digits (0.949967).
+The merged block has 45 transistors. On an earlier draw, g1_path at tt gave the same g1_gain to six digits from the merged and from the finger-by-finger netlist (0.949967).
 Note that merged fingers share one mismatch draw, as the schematic's m does.
 
-The figures after the change are in doc/design.rst, Layout of the last integrator.
+After the change the same comparison on the final draw gave 344.8 s against 336.7 s on the schematic (2.4 % more), with 92126 against 92131 transient iterations and 21871 against 21934 time points. The other figures are in doc/design.rst, Layout of the last integrator.

@@ -17,7 +17,7 @@ What was changed:
 | first cut | 91 fF | 68 fF | 9 fF | 50 fF |
 | shields, one free track | 9.0 fF | 8.4 fF | 3.8 fF | 85 fF |
 | shields, three free tracks | 5.8 fF | 6.0 fF | 3.5 fF | 96 fF |
-| second pass | 3.8 fF | 3.5 fF | 4.4 fF | 47 fF |
+| second pass | 3.6 fF | 3.5 fF | 4.4 fF | 47 fF |
 
 About 3.5 fF of the remaining `vgp-xqp` comes from the MIM units themselves (Magic finds 0.7 fF between the plates of a lone 7.4 um unit, outside the device) and from the TopMetal1 tabs and Metal5 landings next to each C_F unit.
 

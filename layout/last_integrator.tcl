@@ -404,7 +404,6 @@ foreach {name units} $rows {
     set y [row $name $units $y]
     set y [tie [expr {$pmos ? "n" : "p"}] $y]
 }
-if {$inside} {set well_top [expr {$y + 0.3}]}
 set height [expr {$y + 1.5}]
 
 # columns: p-side nets to the left, n-side nets to the right, from the core

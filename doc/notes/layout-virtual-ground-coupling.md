@@ -31,7 +31,7 @@ What was changed in the second pass:
 
 - The reset switch and its awake switch are one two-finger device with `vgp` on its outer strip, at the top of its row and at the row's far end (a fill unit takes the row out to the block's width), so the three nets reach their columns within a few um. `vgp` to `resetp` fell to 1.0 fF.
 - R1 has its `vgp` end outermost. The capacitor rows face each other with the `xqp` plates of C_F, and C_g and C_ff take both plates out on the far side, so no channel there holds both `vgp` and `xqp`.
-- The PMOS rows sit right above the input pair, so `vgp` ends there and its column is about half as long.
+- The PMOS rows sit right above the input pair, so `vgp` ends there, and its column is 150 um long instead of 437 um.
 
 All of the remaining 3.5 fF from `vgp` to `xqp` is within the three C_F units and their tabs (with the C_F units drawn as dummies, none was left), and about as much sits between `gp` and `vgp` in each C_g unit, so the ratio C_g/C_F keeps it.
 With the second pass, g1_path gives a gain of 0.954 at tt, 0.967 at slow and 0.961 at fast on the extracted netlist, against 0.955 on the schematic at tt.

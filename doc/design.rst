@@ -289,22 +289,23 @@ last_integrator.wiring_fF           1692 (sum of Magic's wire capacitances)
 With the merged netlist, ``signoff sim signoff/praxel.toml BENCH --corner
 CORNER --samples 0`` gave:
 
-============================== ======== ========== ========== =============
+============================== ======== ========== ========== ==============
 Bench, figure                  tt       slow       fast       Limit
-============================== ======== ========== ========== =============
-loop_last, pm_deg              73.0     73.9       72.3           at least 55
-loop_last, cm_pm_deg           62.1     64.9       60.5           at least 45
-g1_path, g1_gain               0.954    0.967      0.961          0.95 to 1.05
-g1_path, g1_pole               0.166    0.207      0.165          0.04 to 0.24
-dc_positive, error_pct         0.39                           at most 2
-dc_positive, code_errors       0                              0
-dc_positive, select_errors     0                              0
-dc_positive, release peak      0.471 V                        at most 0.55 V
-============================== ======== ========== ========== =============
+============================== ======== ========== ========== ==============
+loop_last, pm_deg              73.0     73.9       72.3       at least 55
+loop_last, cm_pm_deg           62.1     64.9       60.5       at least 45
+g1_path, g1_gain               0.954    0.967      0.961      0.95 to 1.05
+g1_path, g1_pole               0.166    0.207      0.165      0.04 to 0.24
+dc_positive, error_pct         0.39                0.39       at most 2 %
+dc_positive, code_errors       0                   0          0
+dc_positive, select_errors     0                   0          0
+dc_positive, release peak      0.471 V             0.485 V    at most 0.55 V
+dc_negative, error_pct         0.39                           at most 2 %
+============================== ======== ========== ========== ==============
 
 On the schematic, g1_path gives 0.955, 0.967 and 0.962, so the drawn block
-costs the G1 gain at most 0.1 %. dc_positive's other rows are close to the
-schematic's (wake-up 804 ns against 804 ns, power 3.553 mW against 3.545 mW,
+costs the G1 gain at most 0.1 %. dc_positive's other rows at tt are close to
+the schematic's (wake-up 804 ns against 804 ns, power 3.553 mW against 3.545 mW,
 X_Q common mode 5.0 mV against 4.3 mV).
 
 CPU. dc_positive at tt was run on the schematic and on the merged netlist at

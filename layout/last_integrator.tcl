@@ -12,7 +12,6 @@ set pitch 0.8
 set spread 1.2
 set gap 0.8
 set nets {}
-set widest 0
 set tracks [dict create]
 set made [dict create]
 
@@ -52,8 +51,17 @@ proc device {generator name x y args} {
     return $extent
 }
 
-# units: n and p MOS, r rppd bars, c MIM units
-# n/p: w l nf even-strip odd-strip gate; r: w l top bottom; c: side top bottom
+# units: n and p MOS {kind w l nf strips gates}, with "top" after them to sit
+# at the row's top edge, r rppd bars {r w l top bottom},
+# c MIM units {c side top bottom}, and fill, which takes the row out to the
+# widest one. A MIM with a fifth element of 1 takes its bottom plate out on
+# the side of its top plate.
+proc fet {kind w l nf even odd gate} {
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $odd : $even}]}
+    return [list $kind $w $l $nf $strips [lrepeat $nf $gate]]
+}
+
 proc unit_size {unit} {
     lassign $unit kind w l nf
     switch $kind {
@@ -61,6 +69,35 @@ proc unit_size {unit} {
         p {return [list [expr {$nf * ($l + 0.38) + 0.92}] [expr {$w + 0.7}] 0.0]}
         r {return [list $w [expr {$l + 0.86}] 0.48]}
         c {return [list [expr {$w + 1.2}] [expr {$w + 4.8}] 2.0]}
+        fill {return {0 0 0}}
+    }
+}
+
+# width of a row without its fill
+proc row_width {units} {
+    set total 0
+    set previous {}
+    foreach unit $units {
+        lassign [unit_size $unit] width tall space
+        if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
+        set total [expr {$total + $width}]
+        set previous $space
+    }
+    return $total
+}
+
+# nets that a unit takes to the channel below its row
+proc down_nets {unit flip} {
+    switch [lindex $unit 0] {
+        n - p {return [lindex $unit 5]}
+        r {return [list [lindex $unit 4]]}
+        c {
+            lassign $unit kind side top bottom together
+            set nets {}
+            if {$flip} {lappend nets $top}
+            if {($together eq "1") == $flip} {lappend nets $bottom}
+            return $nets
+        }
     }
 }
 
@@ -77,27 +114,31 @@ proc swap_net {net} {
 proc mirrored {left {centre {}}} {
     set right {}
     foreach unit [lreverse $left] {
-        set count [expr {[lindex $unit 0] in {n p} ? 3 : 2}]
-        set head [lrange $unit 0 end-$count]
-        set nets [lmap net [lrange $unit end-[expr {$count - 1}] end] {swap_net $net}]
-        if {$count == 3 && [lindex $unit 3] % 2} {
-            set nets [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]
+        switch [lindex $unit 0] {
+            n - p {
+                lassign $unit kind w l nf strips gates place
+                set unit [list $kind $w $l $nf [lmap net [lreverse $strips] {swap_net $net}] \
+                    [lmap net [lreverse $gates] {swap_net $net}] {*}$place]
+            }
+            r {set unit [lreplace $unit 3 4 [swap_net [lindex $unit 3]] [swap_net [lindex $unit 4]]]}
+            c {set unit [lreplace $unit 2 3 [swap_net [lindex $unit 2]] [swap_net [lindex $unit 3]]]}
         }
-        lappend right [concat $head $nets]
+        lappend right $unit
     }
     return [concat $left $centre $right]
 }
 
-# resistor chain: bar i meets bar i + 1 at the top for even i, else at the bottom
+# resistor chain with both ends at the top: bar i meets bar i + 1 at the
+# bottom for even i, else at the top
 proc chain {w l count first last prefix} {
     set bars {}
     for {set i 0} {$i < $count} {incr i} {
         set after [expr {$i == $count - 1 ? $last : "_$prefix$i"}]
         set before [expr {$i == 0 ? $first : "_$prefix[expr {$i - 1}]"}]
         if {$i % 2} {
-            lappend bars [list r $w $l $before $after]
-        } else {
             lappend bars [list r $w $l $after $before]
+        } else {
+            lappend bars [list r $w $l $before $after]
         }
     }
     return $bars
@@ -105,60 +146,61 @@ proc chain {w l count first last prefix} {
 
 # place a row of units and wire its terminals to tracks above and below
 proc row {name units start} {
-    global pitch gap nets tracks
-    set total 0
+    global pitch gap nets tracks widest flipped raised
+    set flip [expr {$name in $flipped}]
+    set total [row_width $units]
+    set fills [llength [lsearch -all -index 0 $units fill]]
+    set stretch [expr {$fills ? ($widest - $total) / $fills : 0}]
+    set total [expr {$total + $fills * $stretch}]
     set height 0
-    set previous {}
+    set below {}
     foreach unit $units {
-        lassign [unit_size $unit] width tall space
-        if {$previous ne ""} {set total [expr {$total + max($space, $previous)}]}
-        set total [expr {$total + $width}]
-        set height [expr {max($height, $tall)}]
-        set previous $space
-    }
-    set gates {}
-    foreach unit $units {
-        set net [lindex $unit end]
-        if {[string index $net 0] ne "_" && $net ni $gates} {lappend gates $net}
+        set height [expr {max($height, [lindex [unit_size $unit] 1])}]
+        foreach net [down_nets $unit $flip] {
+            if {[string index $net 0] ne "_" && $net ni $below} {lappend below $net}
+        }
     }
     set slots 0
-    foreach net $gates {incr slots [expr {1 + 2 * [guard $net]}]}
+    foreach net $below {incr slots [expr {1 + 2 * [guard $net]}]}
     set base [expr {$start + $gap + $slots * $pitch + 0.3}]
     set up {}
     set down {}
     set x [expr {-$total / 2.0}]
     set y [expr {$base + $height / 2.0}]
-    global widest
-    set widest [expr {max($widest, $total)}]
     set previous {}
     set index 0
     set pads {}
     foreach unit $units {
         lassign [unit_size $unit] width tall space
+        if {[lindex $unit 0] eq "fill"} {set width $stretch}
         if {$previous ne ""} {set x [expr {$x + max($space, $previous)}]}
         set centre [expr {$x + $width / 2.0}]
+        set middle $y
+        if {$name in $raised || [lindex $unit 0] in {n p} && [lindex $unit 6] eq "top"} {
+            set middle [expr {$y + ($height - $tall) / 2.0}]
+        }
         set cell ${name}_$index
         switch [lindex $unit 0] {
             n - p {
-                lassign $unit kind w l nf even odd gate
+                lassign $unit kind w l nf strips gates
                 set generator [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-                device $generator $cell $centre $y w $w l $l nf $nf topc 0 botc 1
+                device $generator $cell $centre $middle w $w l $l nf $nf topc 0 botc 1
                 set step [expr {$l + 0.38}]
                 for {set i 0} {$i <= $nf} {incr i} {
-                    set net [expr {$i % 2 ? $odd : $even}]
-                    lappend up [list $net [expr {$centre + ($i - $nf / 2.0) * $step}] [expr {$y + 0.095}] metal2]
+                    lappend up [list [lindex $strips $i] [expr {$centre + ($i - $nf / 2.0) * $step}] \
+                        [expr {$middle + 0.095}] metal2]
                 }
                 for {set i 0} {$i < $nf} {incr i} {
-                    lappend down [list $gate [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] \
-                        [expr {$y - $w / 2.0 - 0.125}] metal2]
+                    lappend down [list [lindex $gates $i] [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] \
+                        [expr {$middle - $w / 2.0 - 0.125}] metal2]
                 }
             }
             r {
                 lassign $unit kind w l top bottom
-                device rppd $cell $centre $y w $w l $l guard 0 bar 0 vias 0
+                device rppd $cell $centre $middle w $w l $l guard 0 bar 0 vias 0
                 set reach [expr {$l / 2.0 + ($w > 0.5 ? 0.28 : 0.24)}]
                 foreach {net side} [list $top 1 $bottom -1] {
-                    set ypad [expr {$y + $side * $reach}]
+                    set ypad [expr {$middle + $side * $reach}]
                     rect metal1 [expr {$centre - 0.23}] [expr {$ypad - 0.145}] [expr {$centre + 0.23}] [expr {$ypad + 0.145}]
                     if {[string index $net 0] eq "_"} {
                         dict lappend pads $net [list $centre $ypad]
@@ -170,21 +212,37 @@ proc row {name units start} {
                 }
             }
             c {
-                lassign $unit kind side top bottom
-                device cap_cmim $cell $centre $y w $side l $side
+                lassign $unit kind side top bottom together
+                device cap_cmim $cell $centre $middle w $side l $side
                 set half [expr {$side / 2.0 + 0.6}]
+                set toward [expr {$flip ? -1 : 1}]
                 # top plate: TopMetal1 tab to a TopVia1 on its own Metal5 island
-                set landing [expr {$y + $half + 0.9}]
-                rect metal6 [expr {$centre - 0.85}] $y [expr {$centre + 0.85}] [expr {$landing + 0.75}]
+                set landing [expr {$middle + $toward * ($half + 0.9)}]
+                rect metal6 [expr {$centre - 0.85}] $middle [expr {$centre + 0.85}] [expr {$landing + $toward * 0.75}]
                 rect metal5 [expr {$centre - 0.5}] [expr {$landing - 0.5}] [expr {$centre + 0.5}] [expr {$landing + 0.5}]
                 via via5 $centre $landing 0.8
                 via via4 $centre $landing
-                lappend up [list $top $centre $landing metal4]
-                # bottom plate: Metal5 tab
-                set landing [expr {$y - $half - 0.5}]
-                rect metal5 [expr {$centre - 0.3}] [expr {$y - $half + 0.1}] [expr {$centre + 0.3}] [expr {$landing - 0.15}]
-                via via4 $centre $landing
-                lappend down [list $bottom $centre $landing metal4]
+                set terminals [list [list $top $centre $landing metal4 $toward]]
+                # bottom plate: Metal5 tab, beside the top plate's tab when both
+                # leave on one side
+                if {$together eq "1"} {
+                    set tab [expr {$centre + ($centre < 0 ? -3.0 : 3.0)}]
+                } else {
+                    set tab $centre
+                    set toward [expr {-$toward}]
+                }
+                set landing [expr {$middle + $toward * ($half + 0.5)}]
+                rect metal5 [expr {$tab - 0.3}] [expr {$middle + $toward * ($half - 0.1)}] \
+                    [expr {$tab + 0.3}] [expr {$landing + $toward * 0.15}]
+                via via4 $tab $landing
+                lappend terminals [list $bottom $tab $landing metal4 $toward]
+                foreach terminal $terminals {
+                    if {[lindex $terminal end] > 0} {
+                        lappend up [lrange $terminal 0 3]
+                    } else {
+                        lappend down [lrange $terminal 0 3]
+                    }
+                }
             }
         }
         set x [expr {$x + $width}]
@@ -207,24 +265,51 @@ proc guard {net} {
     return [expr {$net in {vgp vgn} ? 3 : $net in {gp gn} ? 1 : 0}]
 }
 
-# one track per net beside the row, each terminal reached by a stub
+# column side of a net: p-side nets to the left, n-side nets to the right
+proc column_side {net} {
+    global partner
+    if {![dict exists $partner $net]} {return 0}
+    return [expr {[string index $net end] eq "p" || $net eq "ta" ? -1 : 1}]
+}
+
+# One track per net beside the row, each terminal reached by a stub. Nets
+# that reach least far in take the tracks next to the row, so that few stubs
+# cross another net's track, and a net shares its track with its mirror image.
 proc channel {terminals edge direction} {
     global pitch gap nets tracks
-    set order {}
+    if {![llength $terminals]} {return $edge}
+    set span [dict create]
     foreach terminal $terminals {
-        set net [lindex $terminal 0]
-        if {$net ni $order} {lappend order $net}
+        lassign $terminal net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
     }
-    if {![llength $order]} {return $edge}
+    set reach {}
+    dict for {net range} $span {
+        lassign $range low high
+        lappend reach [list $net [expr {$low > 0 ? $low : $high < 0 ? -$high : 0}]]
+    }
     set level [dict create]
     set y [expr {$edge + $direction * $gap}]
-    foreach net $order {
+    foreach item [lsort -real -decreasing -index 1 $reach] {
+        set net [lindex $item 0]
+        if {[dict exists $level $net]} continue
         set guard [guard $net]
-        set y [expr {$y + $direction * $pitch * $guard}]
+        # the track next to the row keeps its stubs short instead
+        if {[dict size $level]} {set y [expr {$y + $direction * $pitch * $guard}]}
         dict set level $net $y
+        set mirror [swap_net $net]
+        if {[column_side $net] && [dict exists $span $mirror]} {
+            lassign [dict get $span $net] low high
+            set side [column_side $net]
+            if {$side * $low > 0 && $side * $high > 0 && [lindex $item 1] > 1.0} {dict set level $mirror $y}
+        }
         set y [expr {$y + $direction * $pitch * (1 + $guard)}]
     }
-    set span [dict create]
     foreach terminal $terminals {
         lassign $terminal net x from layer
         set at [dict get $level $net]
@@ -234,12 +319,6 @@ proc channel {terminals edge direction} {
         } else {
             rect metal4 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$at + $direction * 0.15}]
             via via3 $x $at
-        }
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] low high
-            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set span $net [list $x $x]
         }
     }
     dict for {net range} $span {
@@ -258,57 +337,73 @@ proc tie {kind y} {
 }
 
 # units
-set dummy_bar {r 0.5 6.7 vss vss}
-set long_dummy {r 0.5 78.575 vss vss}
-set pair_dummy {n 8 0.7 1 vss vss vss}
-set A {n 8 0.7 1 fn tail vgp}
-set B {n 8 0.7 1 fp tail vgn}
-set sink {n 20 2 2 s2 xqp ns}
-set sink_other {n 20 2 2 s2 xqn ns}
-set tail {n 10 1 1 tail s1 nb}
-set driver {p 8 0.5 4 vdd xqp fp}
-set load {p 8 0.5 1 fp vdd fixed}
-set load_other {p 8 0.5 1 fn vdd fixed}
-set p_dummy {p 8 0.5 1 vdd vdd vdd}
+set long_dummy {r 0.5 39.03 vss vss}
+set pair_dummy [fet n 8 0.7 1 vss vss vss]
+set A [fet n 8 0.7 1 fn tail vgp]
+set B [fet n 8 0.7 1 fp tail vgn]
+set tail [fet n 10 1 1 tail s1 nb]
+set C_F {c 7.4 vgp xqp}
+set C_ff {c 7.4 x1p vgp 1}
+set C_g {c 7.4 gp vgp 1}
+set dummy_cap {c 7.4 vss vss}
 
+# Fingers are as wide as the schematic's devices, since the kit's model
+# gives a narrower finger a higher threshold: sinks of 45 um fingers under a
+# diode of 10 um ones carried 64 % more current.
+set sink [fet n 20 2 18 s2 xqp ns]
+set driver [fet p 8 0.5 36 vdd xqp fp]
+
+# The reset switch and its power-down switch are in series, vgp outermost.
+# They sit at the top of their rows, since the awake switch joins resetp to
+# xqp and what runs beside vgp from either adds to C_F.
+set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en} top}
+set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb} top}
+
+# R1 is 32 bars a side. Each bar's heads add 140 Ohm, so the bars are 8 um
+# shorter in all than the schematic's 1257.2 um, which keeps its 639 kOhm.
 set rows {}
-lappend rows resistor_g [mirrored [list $dummy_bar {*}[chain 0.5 6.7 4 d3p rp rgP]]]
-lappend rows resistor_1 [mirrored [list $long_dummy {*}[chain 0.5 78.575 16 x1p vgp r1P]]]
-lappend rows capacitor_2 [mirrored {{c 7.4 vss vss} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp} {c 7.4 vgp xqp}}]
-lappend rows capacitor_1 [mirrored {{c 7.4 vss vss} {c 7.4 gp vgp} {c 7.4 vgp xqp} {c 7.4 x1p vgp} {c 7.4 gp vgp}}]
-lappend rows miller [mirrored {{r 1 2 fp zp} {c 14 zp xqp}}]
-lappend rows pair_1 [mirrored [list $pair_dummy $A $B]]
-lappend rows pair_2 [mirrored [list $pair_dummy $B $A]]
-lappend rows sense [mirrored {{n 3.8 1 1 vss vss vss} {n 3.8 1 1 fp s1 nb} {n 4.335 0.7 1 fixed fixedtail vgp}
-    {n 8 1 1 cm ta xqp} {n 8 1 1 cmreference ta vcm}}]
-lappend rows tail [mirrored [list {n 10 1 1 vss vss vss} {n 10 1 1 ta s1 nb} $tail $tail $tail $tail] \
-    {{n 10 1 1 nb s1 nb} {n 10.835 1 1 fixedtail s1 nb}}]
-lappend rows switch_n [mirrored {{n 1 0.5 1 x1p vgp reset} {n 0.5 1 1 vgp resetp reset} {n 1 0.5 1 resetp xqp bias_en}} \
-    [list {*}[lrepeat 4 {n 5 0.13 1 s1 vss bias_en}] {n 1 0.13 1 nb vss bias_enb} {n 1 0.5 1 vgp shorted reset} \
-     {n 1 0.5 1 shorted vgn bias_en} {n 1 0.13 1 ns vss bias_enb} {*}[lrepeat 8 {n 5 0.13 1 s2 vss bias_en}]]]
-lappend rows sink [mirrored [list {n 20 2 1 vss vss vss} $sink $sink_other $sink $sink_other $sink $sink_other \
-    $sink $sink_other $sink] {{n 20 2 1 ns s2 ns}}]
-lappend rows output [mirrored [list $p_dummy {*}[lrepeat 9 $driver]] \
-    {{p 1 0.13 1 ib vdd bias_en} {p 2 0.5 1 vgp shorted resetb} {p 2 0.5 1 shorted vgn bias_enb}}]
-lappend rows load [mirrored [list $p_dummy {p 8 0.5 1 fp vdd cm} {p 8 0.5 1 fn vdd cm} \
-    $load $load_other $load $load_other $load $load_other] \
-    {{p 8 0.5 1 cmreference vdd cmreference} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 fixed vdd fixed}
-     {p 8 0.5 1 fixed vdd fixed} {p 8 0.5 1 cm vdd cm} {p 8 0.5 1 cmreference vdd cmreference}}]
-lappend rows bias [mirrored {{p 1 0.13 1 fp vdd bias_en} {p 2 0.5 1 x1p vgp resetb} {p 0.5 1 1 vgp resetp resetb}
-    {p 2 0.5 1 resetp xqp bias_enb} {p 8 0.5 1 nb vdd ib} {p 8 0.5 1 ns vdd ib}} {{p 8 0.5 1 ib vdd ib}}]
+lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 39.03 32 vgp x1p r1P] \
+    $long_dummy {*}[chain 0.5 6.7 4 d3p rp rgP]]]
+lappend rows capacitor_1 [mirrored [list $dummy_cap $C_F $C_ff $C_g $C_F]]
+lappend rows capacitor_2 [mirrored [list $dummy_cap $C_g $C_F $C_ff $C_g]]
+lappend rows pair_1 [mirrored [list $pair_dummy $A $B] [list [fet n 4.335 0.7 1 fixed fixedtail vgp]]]
+lappend rows pair_2 [mirrored [list $reset_n {fill} $pair_dummy $B $A] [list [fet n 4.335 0.7 1 fixed fixedtail vgn]]]
+lappend rows output [mirrored [list $reset_p {fill} $driver]]
+lappend rows load [mirrored [list [fet p 1 0.13 1 fp vdd bias_en] [fet p 8 0.5 2 fp vdd cm] \
+    [fet p 8 0.5 6 fp vdd fixed] [fet p 8 0.5 1 nb vdd ib] [fet p 8 0.5 1 ns vdd ib]] \
+    [list [fet p 8 0.5 2 cm vdd cm] [fet p 8 0.5 2 fixed vdd fixed] [fet p 8 0.5 2 cmreference vdd cmreference] \
+     [fet p 8 0.5 1 ib vdd ib] [fet p 1 0.13 1 ib vdd bias_en]]]
+lappend rows sink [mirrored [list $sink [fet n 20 0.13 1 s2 vss bias_en]] \
+    [list [fet n 1 0.13 1 ns vss bias_enb] [fet n 20 2 1 ns s2 ns]]]
+lappend rows tail [mirrored [list {c 14 zp xqp} {r 1 2 zp fp} [fet n 10 0.13 1 s1 vss bias_en] \
+    [fet n 3.8 1 1 vss vss vss] [fet n 3.8 1 1 fp s1 nb] [fet n 8 1 1 cm ta xqp] [fet n 8 1 1 cmreference ta vcm] \
+    [fet n 10 1 1 vss vss vss] [fet n 10 1 1 ta s1 nb] $tail $tail $tail $tail] \
+    [list [fet n 1 0.13 1 nb vss bias_enb] [fet n 10 1 1 nb s1 nb] [fet n 10.835 1 1 fixedtail s1 nb]]]
 
-# rows from the bottom, a tie between each two
+# The capacitor rows face each other with their xqp plates, and the resistor
+# row turns its ends up, so vgp and xqp never share a channel there.
+set flipped {capacitor_1}
+set raised {resistor}
+set wells {output load}
+
+# rows from the bottom, a tie between each two; the n well holds the PMOS rows
+set widest [tcl::mathfunc::max {*}[lmap {name units} $rows {row_width $units}]]
 set ties {}
 set y 0
+set inside 0
 foreach {name units} $rows {
-    if {$name eq "output"} {
+    set pmos [expr {$name in $wells}]
+    if {$pmos && !$inside} {
         set well_bottom [expr {$y + 1.0}]
         set y [tie n [expr {$y + 1.5}]]
+    } elseif {$inside && !$pmos} {
+        set well_top [expr {$y + 0.3}]
+        set y [tie p [expr {$y + 1.5}]]
     }
+    set inside $pmos
     set y [row $name $units $y]
-    set y [tie [expr {$name in {output load bias} ? "n" : "p"}] $y]
+    set y [tie [expr {$pmos ? "n" : "p"}] $y]
 }
-set well_top [expr {$y + 0.3}]
 set height [expr {$y + 1.5}]
 
 # columns: p-side nets to the left, n-side nets to the right, from the core
@@ -319,8 +414,8 @@ set right {shield vgn shield gn shield}
 set shared 0
 foreach net $nets {
     if {$net in {vdd vss vgp vgn gp gn}} continue
-    if {[dict exists $partner $net]} {
-        if {[string index $net end] eq "p" || $net eq "ta"} {lappend left $net} else {lappend right $net}
+    if {[column_side $net]} {
+        if {[column_side $net] < 0} {lappend left $net} else {lappend right $net}
     } elseif {[incr shared] % 2} {
         lappend left $net
     } else {

@@ -116,8 +116,9 @@ CPU-minutes).
 
 The project needs these tools on the PATH: `signoff` (the sign-off command
 that judges every row), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Icarus Verilog, and Python 3 with the packages of `requirements.txt`.
-`.ci/run` installs the Python packages and runs `make test`.
+Icarus Verilog, Magic (which draws the last integrator), and Python 3 with
+the packages of `requirements.txt`, with a `$PYTHON_EXE` that has KLayout's
+Python module. `.ci/run` installs the Python packages and runs `make test`.
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in

@@ -45,7 +45,7 @@ logic-bench:
 	vvp -n $(LOGIC)/praxel_logic_tb.vvp
 
 # whole circuit at typical with a -3 dBFS sine, and its plot
-sine: deps rtl
+sine: deps rtl extract
 	signoff sim signoff/praxel.toml sine --corner tt --out $(BUILD)/signoff/sine
 	python3 scripts/plot_bitstream.py $(BUILD)/signoff/sine/spec/sine/tt/bits.txt doc/sine_tt.png
 
@@ -57,14 +57,14 @@ loop:
 JOBS ?= 4
 CROSSINGS := ss_hot_low ff_cold_low tt_low tt_high ss_fast_passives ff_slow_passives
 
-crossings: rtl
+crossings: rtl extract
 	rm -rf $(BUILD)/crossings
 	for corner in $(CROSSINGS); do for bench in dc_positive dc_negative; do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0-$$1 > /dev/null 2>&1; true'
 	python3 scripts/collect_runs.py doc/crossings.md "Crossings of the operating ranges" "make crossings" $(BUILD)/crossings/*
 
-duty-corners: rtl
+duty-corners: rtl extract
 	rm -rf $(BUILD)/duty
 	for corner in slow fast; do for bench in duty_cycle overload; do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
@@ -82,7 +82,7 @@ test: unit signoff
 	@cat signoff/pending
 
 # 2048 cycles of a sine at typical, some 100 CPU-minutes
-long-sine: rtl
+long-sine: rtl extract
 	rm -rf $(BUILD)/long_sine
 	signoff sim crossings/outside_ci.toml long_sine --corner tt --samples 0 --out $(BUILD)/long_sine/long_sine-tt; true
 	python3 scripts/collect_runs.py doc/long_sine.md "Long sine record at typical" "make long-sine" $(BUILD)/long_sine/*

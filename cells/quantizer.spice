@@ -113,12 +113,8 @@ XR7 tapm2 tapm3 vss rppd w=50u l=19.8u b=0
 XR8 tapm3 vql vss rppd w=50u l=19.8u b=0
 
 * rail and tap decoupling
-* DAC3 takes its charge from vqh and returns it into vql in the same edge, so
-* the capacitor across the span holds the span four times better than the same
-* area to vss. The capacitors to vss stay for the common-mode loop.
 XC1 vqh vss cap_cmim w=115u l=115u
 XC2 vql vss cap_cmim w=115u l=115u
-XC7 vqh vql cap_cmim w=115u l=115u
 XC3 tap3 vss cap_cmim w=36.5u l=36.5u
 XC4 tap1 vss cap_cmim w=36.5u l=36.5u
 XC5 tapm1 vss cap_cmim w=36.5u l=36.5u

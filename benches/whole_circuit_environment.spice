@@ -8,7 +8,12 @@
 * comparators it gave wrong codes, so code_errors is watched at every corner.
 * Trapezoidal integration, reltol 2e-3 and a clock without breakpoints each
 * stopped on a time step in some runs.
-.option klu chgtol=1e-13
+* In power-down x1, both last virtual grounds, X_Q and the reset switches'
+* middle nodes float, and with the extracted last integrator the operating
+* point failed on a singular matrix at slow (mismatch sample 2). 1 TOhm from
+* every node to ground defines them and moves no figure by more than a
+* picoampere.
+.option klu chgtol=1e-13 rshunt=1e12
 
 .param ts=31.25n
 

@@ -204,8 +204,9 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
      - The span is vref/2 across three ladder units, a ratio of resistors.
        DAC3 takes each level straight from a ladder tap through a pair of
        switches, so it draws no current from one tap to another.
-     - ``quantizer`` bench (row ``ladder_settled``, at 375 ns, settled and
-       under every code), ``sampler`` bench (row ``dac3_rail``).
+     - ``quantizer`` bench (row ``ladder_settled``, at 437.5 ns, settled and
+       under every code, open at fast while the code swings), ``sampler``
+       bench (row ``dac3_rail``).
    * - 4
      - At slow the last integrator left reset latched, X_Q jumped to
        1.05 V, and the bias lines had 30 ns in hand at reset release.
@@ -275,8 +276,9 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        exceed 180 CPU-minutes once the DC rows run with mismatch at every
        corner.
      - blocks CI on 2 cores
-     - KLU, a charge tolerance of 100 fC, reltol 2e-3 and looser vntol and
-       abstol in the whole-circuit decks. The budget is still exceeded
+     - KLU and a charge tolerance of 100 fC in the whole-circuit decks, and
+       a 2 us search bench for the comparators' mismatch samples. Looser
+       tolerances stopped on a time step. The budget is still exceeded
        (``cpu/signoff-run``).
      - CPU times in the README.
    * - 13

@@ -2,32 +2,33 @@ Comparator thresholds at vcm, the quantizer bench's search alone, for the mismat
 
 * Schedule
 * After the ladder has settled, each comparator in turn: a cycle at its ladder
-* value, a successive-approximation search of seven decisions, and the result
-* read before the eighth.
+* value, a successive-approximation search of eight decisions, and the result
+* read before the ninth. The first step of 32 mV widens the quantizer bench's
+* range to 65.5 mV, since a mismatch sample can put a threshold beyond 33 mV.
 Bnominal nominal 0 v = pwl(v(cycle),
-+ 0,0, 19,0, 20,-0.3, 31,-0.3, 32,-0.1, 43,-0.1, 44,0.1, 55,0.1, 56,0.3, 66,0.3)
++ 0,0, 19,0, 20,-0.3, 32,-0.3, 33,-0.1, 45,-0.1, 46,0.1, 58,0.1, 59,0.3, 70,0.3)
 Boffset offset 0 v = 0
 Bshift shift 0 v = 0
 Bstep step 0 v = pwl(v(cycle),
-+ 0,0, 20,0, 21,0.016, 22,0.008, 23,0.004, 24,0.002, 25,0.002, 26,0.001, 27,0.0005, 28,0,
-+ 32,0, 33,0.016, 34,0.008, 35,0.004, 36,0.002, 37,0.002, 38,0.001, 39,0.0005, 40,0,
-+ 44,0, 45,0.016, 46,0.008, 47,0.004, 48,0.002, 49,0.002, 50,0.001, 51,0.0005, 52,0,
-+ 56,0, 57,0.016, 58,0.008, 59,0.004, 60,0.002, 61,0.002, 62,0.001, 63,0.0005, 64,0, 66,0)
++ 0,0, 20,0, 21,0.032, 22,0.016, 23,0.008, 24,0.004, 25,0.002, 26,0.002, 27,0.001, 28,0.0005, 29,0,
++ 33,0, 34,0.032, 35,0.016, 36,0.008, 37,0.004, 38,0.002, 39,0.002, 40,0.001, 41,0.0005, 42,0,
++ 46,0, 47,0.032, 48,0.016, 49,0.008, 50,0.004, 51,0.002, 52,0.002, 53,0.001, 54,0.0005, 55,0,
++ 59,0, 60,0.032, 61,0.016, 62,0.008, 63,0.004, 64,0.002, 65,0.002, 66,0.001, 67,0.0005, 68,0, 70,0)
 Breset reset 0 v = pwl(v(cycle),
-+ 0,0, 19,0, 20,1, 21,0, 31,0, 32,1, 33,0, 43,0, 44,1, 45,0, 55,0, 56,1, 57,0, 66,0)
++ 0,0, 19,0, 20,1, 21,0, 32,0, 33,1, 34,0, 45,0, 46,1, 47,0, 58,0, 59,1, 60,0, 70,0)
 Bsarmask sarmask 0 v = pwl(v(cycle),
-+ 0,0, 20,0, 21,1, 31,1, 32,0, 33,1, 43,1, 44,0, 45,1, 55,1, 56,0, 57,1, 66,1)
-Bselect0 select0 0 v = pwl(v(cycle), 0,1, 31,1, 32,0, 66,0)
-Bselect1 select1 0 v = pwl(v(cycle), 0,0, 31,0, 32,1, 43,1, 44,0, 66,0)
-Bselect2 select2 0 v = pwl(v(cycle), 0,0, 43,0, 44,1, 55,1, 56,0, 66,0)
-Bselect3 select3 0 v = pwl(v(cycle), 0,0, 55,0, 56,1, 66,1)
++ 0,0, 20,0, 21,1, 32,1, 33,0, 34,1, 45,1, 46,0, 47,1, 58,1, 59,0, 60,1, 70,1)
+Bselect0 select0 0 v = pwl(v(cycle), 0,1, 32,1, 33,0, 70,0)
+Bselect1 select1 0 v = pwl(v(cycle), 0,0, 32,0, 33,1, 45,1, 46,0, 70,0)
+Bselect2 select2 0 v = pwl(v(cycle), 0,0, 45,0, 46,1, 58,1, 59,0, 70,0)
+Bselect3 select3 0 v = pwl(v(cycle), 0,0, 58,0, 59,1, 70,1)
 
 .include quantizer_environment.spice
 
 .control
 set num_threads=1
 save v(search) v(clkq) v(t0) v(t1) v(t2) v(t3) v(vdd) v(xdut.tap3) v(xdut.tap1) v(xdut.tapm1) v(xdut.tapm3)
-tran 0.1n 2040n 0 1n
+tran 0.1n 2160n 0 1n
 rusage totcputime
 
 * Each result against the ladder's own tap difference. A result at the end of
@@ -37,14 +38,14 @@ let lower_outer = v(xdut.tapm3) - v(xdut.tap3)
 let lower_inner = v(xdut.tapm1) - v(xdut.tap1)
 let upper_inner = v(xdut.tap1) - v(xdut.tapm1)
 let upper_outer = v(xdut.tap3) - v(xdut.tapm3)
-compose tests values 28 40 52 64
+compose tests values 29 42 55 68
 let offset_mv = 0
 let k = 0
 while k < 4
   let test = tests[k]
   let probe = (test + 0.5)*31.25e-9 - 1n
   meas tran result find v(search) at=$&probe
-  if abs(result) > 33e-3
+  if abs(result) > 65e-3
     meas tran outside find v(nowhere) at=$&probe
     let outside_used = outside
   end

@@ -24,16 +24,17 @@ failure met so far in [doc/notes](doc/notes).
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction
-areas and estimated wire loads) in `signoff run signoff/praxel.toml` of the
-committed design (fixed seeds, so `make test` repeats them; its report is
-`build/signoff/praxel/report.json`).
-The last integrator is drawn, and the rows marked extracted were run with
-its extracted netlist, parallel fingers merged, by `signoff sim` (see
-doc/design.rst, Layout of the last integrator). The Python model is not built yet.
-The whole-circuit benches start from power-down with every bias line and
-rail discharged, release `pd` at 400 ns, and measure over the 128 cycles
-after `data_valid`. The mismatch samples are three fixed seeds a corner.
+Every figure below comes from `signoff run signoff/praxel.toml` in the
+clean-clone CI run of commit 6608a6d (fixed seeds, so `make test` repeats
+them; its report is `build/signoff/praxel/report.json`). The last integrator
+is drawn, and every bench that contains it (loop_last, g1_path and the
+whole-circuit benches) simulates its extracted netlist with the parallel
+fingers merged (doc/design.rst, Layout of the last integrator). The other
+blocks are schematics with junction areas and estimated wire loads. The
+Python model is not built yet. The whole-circuit benches start from
+power-down with every bias line and rail discharged, release `pd` at 400 ns,
+and measure over the 128 cycles after `data_valid`. The mismatch samples are
+three fixed seeds a corner for the DC rows and four at tt for the block rows.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -82,19 +83,23 @@ Rows of our own, each covering a fault of a review (doc/design_review.rst):
 | overload recovery from 0.7 V to -0.3 V | ≤ 32 cycles | 12 cycles | | | met |
 
 Figures in parentheses are printed but not judged there. The rows still open
-stand in `signoff/pending` with their reasons. The crossings of the operating
-ranges (`make crossings`), the duty-cycling and overload benches at slow and
-fast (`make duty-corners`) and the 2048-cycle sine record (`make long-sine`)
-are built but have not been run yet, so no page of their results is in
-`doc/`.
+stand in `signoff/pending` with their reasons.
+
+Runs outside CI: `make long-sine` ran 2048 cycles of a -3 dBFS sine at
+171.875 kHz at tt on the schematic of commit e796814, with reltol 2e-3 and
+looser vntol and abstol that were dropped later (doc/long_sine.md, 5950
+CPU-seconds). The in-band SNDR was 70.7 dB on transistors, against 77.6 dB
+for the time-stepped ideal loop on the same input and record and 62.6 dB for
+that loop without G1, so the transistors keep about half of the 15 dB that
+the enhancement gives the ideal loop. What holds the rest back is not found
+yet. `make crossings` and `make duty-corners` have no page yet
+(`signoff/pending`, runs/outside-ci).
 
 ![codes and X_Q of the sine at tt](doc/sine_tt.png)
 
-The plot is the sine bench at tt from the same run, drawn by
-`scripts/plot_bitstream.py`. Note that X_Q leaves zero at cycle 8, when the
-sample-and-hold banks start to drive the G1 path while the integrators are
-still in reset, so the last integrator leaves reset with about 0.35 V on C_F
-(doc/notes/top-g1-before-release.md).
+The plot is the sine bench at tt from the same CI run, drawn by
+`scripts/plot_bitstream.py`. X_Q stays near zero while the integrators are in
+reset and the loop starts from there at cycle 16.
 
 ## Using it
 
@@ -127,7 +132,10 @@ Python module. `.ci/run` installs the Python packages and runs `make test`.
 ## CPU time
 
 The figures are ngspice's analysis time in the `signoff run` named under
-Results, with eight runs at once on 8 cores.
+Results, with eight runs at once on 8 cores. That clean-clone `.ci/run` of
+commit 6608a6d took 18726 CPU-seconds (312 CPU-minutes) and 2633 s on 8
+cores, against the budget of 180 CPU-minutes; whole-circuit transients took
+366 to 426 s each. The rows below are from the run before it.
 
 | Bench | Runs | CPU each |
 |---|---|---|

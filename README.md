@@ -24,9 +24,13 @@ failure met so far in [doc/notes](doc/notes).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/praxel.toml` in the
-clean-clone CI run of commit 6608a6d (fixed seeds, so `make test` repeats
-them; its report is `build/signoff/praxel/report.json`). The last integrator
+The clean-clone CI run of commit 6608a6d ended SIGNOFF OPEN, with only the
+rows of `signoff/pending` failing; its report is
+`build/signoff/praxel/report.json` and its per-corner figures
+`build/signoff/praxel/spec/values.csv`. The tables below have not been
+refreshed from it yet: most figures are from the earlier run of c76f0d9, and
+the rows that the changes since then moved (input current, wake-up, ladder,
+vcm, DAC1, G1 gain) are described in `signoff/pending` and `doc/notes`. The last integrator
 is drawn, and every bench that contains it (loop_last, g1_path and the
 whole-circuit benches) simulates its extracted netlist with the parallel
 fingers merged (doc/design.rst, Layout of the last integrator). The other
@@ -135,7 +139,7 @@ The figures are ngspice's analysis time in the `signoff run` named under
 Results, with eight runs at once on 8 cores. That clean-clone `.ci/run` of
 commit 6608a6d took 18726 CPU-seconds (312 CPU-minutes) and 2633 s on 8
 cores, against the budget of 180 CPU-minutes; whole-circuit transients took
-366 to 426 s each. The rows below are from the run before it.
+366 to 426 s each. 
 
 | Bench | Runs | CPU each |
 |---|---|---|

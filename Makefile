@@ -62,14 +62,16 @@ crossings: rtl extract
 	for corner in $(CROSSINGS); do for bench in dc_positive dc_negative; do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0-$$1 > /dev/null 2>&1; true'
-	python3 scripts/collect_runs.py doc/crossings.md "Crossings of the operating ranges" "make crossings" $(BUILD)/crossings/*
+	python3 scripts/collect_runs.py doc/crossings.md "Crossings of the operating ranges" "make crossings" $(BUILD)/crossings/* \
+	  --note "The specification sets the power row at typical, 1.2 V and 27 C, so at the other crossings its figure is printed for information. A stretch row gates nothing."
 
 duty-corners: rtl extract
 	rm -rf $(BUILD)/duty
 	for corner in slow fast; do for bench in duty_cycle overload; do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/duty/$$0-$$1 > /dev/null 2>&1; true'
-	python3 scripts/collect_runs.py doc/duty_cycle.md "Duty cycling and overload at slow and fast" "make duty-corners" $(BUILD)/duty/*
+	python3 scripts/collect_runs.py doc/duty_cycle.md "Duty cycling and overload at slow and fast" "make duty-corners" $(BUILD)/duty/* \
+	  --note "In CI these benches run at tt only, so here their rows are judged at slow and fast against the same limits."
 
 unit: deps
 	python3 -m pytest -q tests

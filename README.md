@@ -96,8 +96,18 @@ CPU-seconds). The in-band SNDR was 70.7 dB on transistors, against 77.6 dB
 for the time-stepped ideal loop on the same input and record and 62.6 dB for
 that loop without G1, so the transistors keep about half of the 15 dB that
 the enhancement gives the ideal loop. What holds the rest back is not found
-yet. `make crossings` and `make duty-corners` have no page yet
-(`signoff/pending`, runs/outside-ci).
+yet.
+
+`make crossings` ran dc_positive and dc_negative at six crossings of process,
+supply, temperature and passives at commit 8ed1638 (doc/crossings.md). All
+twelve runs completed and met every row that they judge. The power at 1.32 V
+(4.35 mW at tt, 4.25 mW with ff devices, wcs passives and 100 C) is above
+4.2 mW, which the specification sets at typical, 1.2 V and 27 C only. `make
+duty-corners` ran duty cycling and overload at slow and fast at the same
+commit (doc/duty_cycle.md): the DC error after the second data_valid was
+0.78 % (slow) and 0.39 % (fast), the second wake-up 797 ns at both, and the
+overload recovery 14 and 11 cycles. Each run took 369 to 575 CPU-seconds with
+four to six runs at once.
 
 ![codes and X_Q of the sine at tt](doc/sine_tt.png)
 

@@ -229,7 +229,8 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        diode. The vcm divider is switched at both ends.
      - ``loop_first`` and ``loop_last`` (``cm_error_mv``), rows
        ``first_output_cm``, ``last_output_cm``, ``vcm_accuracy`` and
-       ``vcm_settled``. The dip while waking is open (``vcm_wake``).
+       ``vcm_settled``. A buffered vcm holds the dip while waking (row
+       ``vcm_wake``).
    * - 6
      - The reference amplifier's offset was -3.9 mV at slow, and the
        sink-line and ladder loops had no stability rows.

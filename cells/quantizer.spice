@@ -112,22 +112,9 @@ XR6 tapm1 tapm2 vss rppd w=50u l=19.8u b=0
 XR7 tapm2 tapm3 vss rppd w=50u l=19.8u b=0
 XR8 tapm3 vql vss rppd w=50u l=19.8u b=0
 
-* rail decoupling
+* rail and tap decoupling
 XC1 vqh vss cap_cmim w=115u l=115u
 XC2 vql vss cap_cmim w=115u l=115u
-
-* span capacitor
-* DAC3 takes its charge from one rail and returns it into the other in the
-* same edge, so 19.8 pF across the span holds it four times better than the
-* same area to vss. With the MIM straight across, whose model has only
-* 55 mOhm in series, ngspice stopped on a time step where the comparators
-* fire, so it sits behind 21 Ohm (40 x 3 um). That is 0.14 ns with the rail
-* capacitors in series. 200 Ohm was too slow for the span read 2 ns after
-* the edge.
-XRspan vqh spanmid vss rppd w=40u l=3u b=0
-XC7 spanmid vql cap_cmim w=115u l=115u
-
-* tap decoupling
 XC3 tap3 vss cap_cmim w=36.5u l=36.5u
 XC4 tap1 vss cap_cmim w=36.5u l=36.5u
 XC5 tapm1 vss cap_cmim w=36.5u l=36.5u

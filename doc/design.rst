@@ -163,11 +163,10 @@ it, so the span is a ratio of resistors. A low-gain common-mode loop trims the
 ladder's source so that its middle sits at ``vcm``, and a capacitor in series
 with its load resistor gives that amplifier its full gain below about 0.8 MHz,
 so the middle stays within 2 mV of ``vcm`` at every corner once settled. DAC3
-takes its charge from ``vqh`` and returns it into ``vql`` within one edge, so a
-19.8 pF capacitor across the span, beside the ones from each rail to ``vss``,
-holds the span while the code swings. It sits behind a 21 Ohm rppd, because
-straight across the span the MIM model made ngspice stop on a time step
-(doc/notes/quantizer-span-dac3-charge.md).
+takes its charge from ``vqh`` and returns it into ``vql`` within one edge, and
+at fast the span dips by up to 2 % for some 8 ns after each switching. A
+capacitor across the span held it, but made ngspice stop on a time step, so
+the dip is open (doc/notes/quantizer-span-dac3-charge.md).
 Each comparator sees X_Q minus its threshold through two rppd arms, so its
 single input pair balances at the threshold. ``tap2``, ``middle`` and
 ``tapm2`` are the ladder's levels for DAC3.

@@ -205,8 +205,8 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        DAC3 takes each level straight from a ladder tap through a pair of
        switches, so it draws no current from one tap to another.
      - ``quantizer`` bench (row ``ladder_settled``, at 437.5 ns, settled and
-       under every code), ``sampler`` bench (row ``dac3_rail``). A 19.8 pF
-       capacitor behind 21 Ohm across the span holds it while DAC3 switches.
+       under every code, open at fast while the code swings), ``sampler``
+       bench (row ``dac3_rail``).
    * - 4
      - At slow the last integrator left reset latched, X_Q jumped to
        1.05 V, and the bias lines had 30 ns in hand at reset release.

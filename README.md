@@ -57,7 +57,7 @@ three fixed seeds a corner for the DC rows and four at tt for the block rows.
 | cm_pm_last | ≥ 45° | 62.1° | 64.9° | 60.5° | met (extracted) |
 | pm_reference | ≥ 45° | 56.3° | 60.2° | 58.7° | met |
 | pm_sink_line | ≥ 45° | 56.3° | 53.6° | 60.5° | met |
-| pm_ladder | ≥ 45° | 61.3° | 58.8° | 64.6° | met |
+| pm_ladder | ≥ 45° | 68.7° | 64.2° | 78.1° | met |
 | logic_checks, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | sndr, enhancement, agreement (model) | | | | | open, model not built |
 | flow_routing, flow_setup, flow_hold | | | | | open, flow not built |
@@ -75,7 +75,7 @@ Rows of our own, each covering a fault of a review (doc/design_review.rst):
 | input current in power-down | ≤ 0.1 uA | 0.004 uA | 0.001 uA | 0.13 uA | open at fast |
 | integrator_wake: settle from bias_en, X_Q common mode at release | ≤ 437.5 ns, ≤ 20 mV | 171 ns, 5.6 mV | 437 ns, 22.8 mV | 127 ns, 8.8 mV | open at slow |
 | threshold error, hysteresis, decision at 5 mV | ≤ 20 mV, 5 mV, 2 ns | 3.0 mV, 1 mV, 0.67 ns | 1.8 mV, 1 mV, 1.28 ns | 3.3 mV, 1 mV, 0.48 ns | met |
-| ladder span at release, settled and under every DAC3 code | ≤ 1 % | 0.50 % | 0.52 % | 0.74 % | met |
+| ladder span at release, settled and under every DAC3 code | ≤ 1 % | 0.64 % | 0.58 % | 1.32 % | open at fast |
 | comparator offset sigma, 4 samples | ≤ 15 mV | 13.6 mV | | | met |
 | sampler hold error | ≤ 10 mV | 4.3 mV | 7.0 mV | 7.4 mV | met |
 | DAC3 current between ladder taps | ≤ 0.1 uA | 0.001 uA | 0.000 uA | 0.019 uA | met |
@@ -86,11 +86,8 @@ Rows of our own, each covering a fault of a review (doc/design_review.rst):
 | duty cycling: 1 us power-down mid-conversion, DC error and second wake-up | ≤ 2 %, ≤ 1000 ns | 0.00 %, 797 ns | | | met |
 | overload recovery from 0.7 V to -0.3 V | ≤ 32 cycles | 12 cycles | | | met |
 
-The pm_ladder and ladder span rows are from the quantizer bench with the
-capacitor across the span (schematic,
-doc/notes/quantizer-span-dac3-charge.md). Figures in parentheses are printed
-but not judged there. The rows still open stand in `signoff/pending` with
-their reasons.
+Figures in parentheses are printed but not judged there. The rows still open
+stand in `signoff/pending` with their reasons.
 
 Runs outside CI: `make long-sine` ran 2048 cycles of a -3 dBFS sine at
 171.875 kHz at tt on the schematic of commit e796814, with reltol 2e-3 and

@@ -80,3 +80,16 @@ The whole circuit ran through in every run made with the change:
 | duty_cycle, fast (signoff sim) | ran through, error_pct 0.78 %, second wake-up 797 ns | 597 s |
 
 These include all three cases that stopped with the MIM straight across. A handful of runs that went through does not show that none will stop, so the whole-circuit runs of CI and of make crossings stay the check. Before the change g1_path at tt gave a gain of 0.9537 and a pole of 0.1661 (114 CPU-s), so the capacitor leaves the G1 path as it was.
+
+## Removed a second time: two mismatch samples still stopped
+
+In the clean-clone `.ci/run` of commit d74cc3f (the capacitor behind 21 Ohm), dc_negative with mismatch sample 2 stopped with "timestep too small" at slow (1.924 us) and at fast (3.517 us), both 1 to 2 ns after a rising edge while the comparators regenerate. The other 25 whole-circuit transients ran through. Copies of the two decks reproduced both stops exactly, and the following variants of the slow one, cut at 2.0 us, tell the cause apart (each keeps the same number of MIM instances, so every device draws the same mismatch):
+
+| Variant (dc_negative, slow, sample 2) | Result | CPU |
+| --- | --- | --- |
+| as in CI | stopped at 1.924 us | 198 s |
+| ideal 19.8 pF behind the 21 Ohm, a 7 x 7 um MIM from spanmid to vss | ran through | 205 s |
+| no span capacitor, a 7 x 7 um MIM from spanmid to vss | ran through | 191 s |
+| as in CI with the default 10 fC charge tolerance | ran through | 333 s |
+
+The fast deck, cut at 3.6 us, stopped as in CI (360 s) and ran through with the ideal capacitor (370 s). So the stop still goes with the kit's MIM across the span, whatever the resistor, and it goes away at the default charge tolerance at 1.7 times the CPU, which the budget does not allow. The capacitor is removed again and ladder_settled is open at fast, as before the third attempt. Three ways that keep the MIM off the span remain untried: smaller DAC3 switches (less charge per edge), a lower-impedance ladder, and larger rail capacitors to vss.

@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl layout extract logic-bench sine test unit signoff loop crossings duty-corners long-sine
+.PHONY: all deps rtl layout extract logic-bench sine test unit signoff loop model crossings duty-corners long-sine
 
 all: rtl
 
@@ -51,6 +51,10 @@ sine: deps rtl extract
 
 loop:
 	python3 model/loop.py
+
+# ideal figures, or those of PARAMETERS (a JSON file with every field of Parameters)
+model:
+	python3 model/modulator.py $(PARAMETERS)
 
 # Runs outside CI, each recorded in doc/ with its failures. A run that misses
 # or fails is kept in the page, so these targets do not stop on it.

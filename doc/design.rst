@@ -348,3 +348,205 @@ iterations, where finger by finger it took 21 % more.
 The block is 43 % smaller than in the first pass (83922 um2). What is left
 empty lies beside the resistor row and the narrow pair rows, which rows
 placed side by side would take.
+
+Model
+-----
+
+``model/modulator.py`` is the behavioural model that the SNDR and
+enhancement rows are judged on. It runs the loop once a clock period, with
+each block as a function or a small class whose docstring gives the equation
+it implements, and takes every non-ideal figure from a ``Parameters`` record
+that is ideal by default. ``python3 model/modulator.py`` (``make model``)
+prints the ideal figures, and ``python3 model/modulator.py FILE.json``
+prints those of a JSON file that must give every field of ``Parameters``
+and nothing else. A missing or unknown key, NaN, a list of the wrong length
+or a value out of range makes it exit with status 1.
+
+The two integrators are one linear system. Time is in Ts, the input u in
+codes (0.3 V differential is one code), x1 in units of 0.3 V Ts/(R_in C1)
+and X_Q in LSB::
+
+    dw1/dt = r (u - d1) - a1 w1
+    dx1/dt = b1 (w1 - x1)
+    dq2/dt = r (K1 x1 - KH k2 d2) + K2 dx1/dt - a2 q2
+    dy/dt  = b2 (q2 - y)
+
+    X_Q    = V_s tanh(LSB (y + g) / V_s)
+
+Here r = 1/(1 + rc_error), and each integrator is w_i/(s + w_i/A) times
+w_u/(s + w_u), the two real poles of the gain-error function GE(s) in
+"Noise-Shaping Enhancement in Continuous-Time Delta-Sigma Modulators"
+(Section 4.2, eq. 4.8 and 4.9). The leak a = w_i/A is the integrator's unity
+frequency (1/(R_in C1) or 1/(R1 C_F), both scaled by r) over the op-amp's DC
+gain, and b = 2 pi f_u Ts comes from the unity-gain frequency of the loaded
+loop as ``loop_first`` and ``loop_last`` print it. The capacitive path K2
+passes through the same leak and pole, as in eq. 4.12 there. d1 is DAC1's
+level and d2 is DAC2a's code less DAC2b's, and k2 is ``dac2_ratio``. DAC1
+and DAC2a switch at Ts/2 plus ``excess_delay`` after each edge, DAC2b at
+``excess_delay``. The inputs are constant between those times, so the model
+maps the state from one edge to the next exactly with matrix exponentials
+and needs no sub-steps. The input is held from each edge to the next.
+
+The other blocks work at the edges:
+
+* Quantizer. ``t_k = X_Q > threshold_k + offset_k`` with thresholds of
+  -0.3, -0.1, 0.1 and 0.3 V, and the code is the number of ones less 2, so a
+  bubble counts as the logic counts it.
+* DAC1. Element k is selected when ``(k - pointer) mod 4 < ones``, and the
+  pointer then steps by the number of ones, exactly as
+  ``rtl/praxel_logic.sv`` does (``tests/cases/dwa_trace.txt`` checks both).
+  The level is ``sum_k (sel_k - 1/2)(1 + e_k)``, which is the code when every
+  element error e_k is zero.
+* G1 path. The error e[n] = X_Q[n] - code[n] reaches X_Q[n + 1 + m] as
+  ``g1_gain (1 - p) p^m e[n]``, which is how ``g1_path`` fits its gain and
+  pole. Because that bench already contains the last integrator, the model
+  adds G1's share to X_Q past the last op-amp's pole, to avoid counting it
+  twice.
+* Output compression. The static curve ``V_s tanh(x/V_s)`` has the
+  incremental gain ``1 - (X_Q/V_s)^2``, the shape of eq. 4.13 of the same
+  thesis, and ``last_swing_1db_v`` is the output at which it is 1 dB down.
+* Thermal noise. A white input-referred density N0 is added to each period's
+  input as a Gaussian sample of variance N0^2/(2 Ts). It is off by default,
+  and when it is on the command line says that the SNDR includes it and that
+  it is an estimate from ``.noise``.
+
+``transfer_functions`` gives the STF and NTF of the same equations with the
+quantizer taken as gain 1, ``v = (H_u u + (1 - G) q)/(1 + L)``, and
+``closed_loop_poles`` gives the poles of the linear loop. The tests use them
+as the equations that the time-stepped loop must follow.
+
+Parameters
+~~~~~~~~~~
+
+======================== ================ ======== =========================================
+Field                    Unit             Ideal    Taken from
+======================== ================ ======== =========================================
+first_gain_db            dB               inf      ``loop_first``, gain_db
+first_ugf_mhz            MHz              inf      ``loop_first``, ugf_mhz
+last_gain_db             dB               inf      ``loop_last``, gain_db
+last_ugf_mhz             MHz              inf      ``loop_last``, ugf_mhz
+last_swing_1db_v         V at X_Q         inf      no bench prints it yet
+rc_error                 relative         0        the corner's RC spread (+21 % slow,
+                                                   -19 % fast)
+comparator_offsets_v     V at X_Q, four   0        ``comparator_offset``, threshold{k}_mv
+                                                   less the ideal threshold
+dac1_errors              relative, four   0        ``dac``, dac1_unit{k}_ua over 3.75 uA,
+                                                   less 1
+dac2_ratio               relative         1        ``dac``, i2_ratio
+g1_gain                  relative         1        ``g1_path``, g1_gain
+g1_pole                  discrete pole    e^-3     ``g1_path``, g1_pole
+excess_delay             Ts               0        ``dac``, i1_delay_ns over 31.25 ns
+thermal_noise_v_rthz     V/rtHz, diff.    0        ``.noise`` estimate at the input
+======================== ================ ======== =========================================
+
+Figures
+~~~~~~~
+
+The SNDR is taken at -3 dBFS from 8192 cycles after 512 of warm-up, with the
+input on bin 39 (152.3 kHz, so H3 at 457 kHz falls in band), a Hann window,
+the signal as its bin and two either side, and the band from bin 2 to bin
+128 (500 kHz). ``qnoise_reduction_db`` compares the in-band power of that
+record without the G1 path (``g1_gain`` = 0) and with it, leaving out the
+signal and harmonic bins, with thermal noise off. All figures below are from
+the model (``model.figures``) on the working copy of branch model, with every
+other parameter ideal.
+
+============================================= ======= =========== =========== =========
+Case                                          SNDR    SNDR        qnoise      Peak X_Q
+                                              (dB)    without G1  reduction   (V)
+                                                      (dB)        (dB)
+============================================= ======= =========== =========== =========
+ideal (G1 pole e^-3)                          81.0    58.9        18.7        0.500
+plan's pole with C_S (0.142)                  79.5    58.9        17.3        0.489
+g1_path at tt, extracted (0.954, 0.166)       79.6    58.9        18.1        0.491
+plan's pole, G1 gain 40 % low                 67.9    58.9        7.1         0.425
+excess delay 0.1 Ts                           80.9    61.4        18.0        0.526
+excess delay 0.3 Ts                           78.3    59.8        17.7        0.694
+excess delay 0.4 Ts                           75.0    60.9        14.5        1.09
+excess delay 0.41 Ts                          5.2     59.9        -55         runs away
+============================================= ======= =========== =========== =========
+
+The ideal loop already brings X_Q to 0.500 V at -3 dBFS, the edge of the
+quantizer's range. Extra loop delay raises the enhanced NTF's out-of-band
+gain (2.86 ideal, 6.2 at 0.4 Ts), and from 0.41 Ts the quantizer overloads
+and the loop runs away, although the linear loop's poles are still inside
+the unit circle (0.86). Without G1 the same delay stays stable. The X_Q limit
+of 0.55 V is passed from about 0.2 Ts. A G1 gain 40 % low leaves 7.1 dB of
+reduction, under the specification's 10 dB.
+
+Tests
+~~~~~
+
+``tests/test_modulator.py`` checks each figure against its equation. The
+values are from ``python3 -m pytest -q tests`` on the working copy of branch
+model.
+
+==================================== ============================== ============================ ===========
+Case                                 Figure                         Equation                     Tolerance
+==================================== ============================== ============================ ===========
+NTF fitted to the codes of a 0.3137  poles -1.2195, 0.4482,         target -1.219, 0.448,        0.005
+code input, no G1                    zeros -2.0005, 1.0005          -2, 1
+same, with G1 (e^-3)                 poles -1.26877, 0.50866,       -1.26879, 0.50869,           0.005
+                                     -0.02224                       -0.02230
+linear NTF against the target        4.8e-5 (relative)              0                            1e-3
+linear STF at 250 kHz                1.0142                         1.014                        0.001
+first op-amp at 20 dB and 16 MHz,    1.004227 + 0.000735j           1.004233 + 0.000737j         1e-4
+STF at 152.3 kHz                                                    (ideal 1.0052 + 0.0146j)
+both op-amps at 20 dB, DC code of 1  0.99329                        L0/(1 + L0) = 150/151        3e-4
+first op-amp alone at 20 dB          0.99988                        1                            3e-4
+rc_error +21 %, -19 %                +2.0 dB, -2.5 dB               +3.3 dB, -3.6 dB             2 dB
+offsets within half a step, input 0  every code 0                   0                            exact
++0.1 V comparator at -0.02 V         first code +1, mean 0.0000     +1, 0                        1e-3
+same with both op-amps at 20 dB      mean code 0.00269              -X_Q/L0 = 0.00270            5 %
+and no G1
+DWA against the logic's trace        12 of 12 selects               tests/cases/dwa_trace.txt    exact
+element errors 2, 0, 1.5, 0.5 %      running sum 0.010              within 0.030                 bound
+                                     (33.6 without DWA)
+same, in-band error power            32.1 dB below unshaped         first-order shaped           > 20 dB
+same, DC code of 1                   0.99011                        1/(1 + 1 %) = 0.99010        1e-3
+qnoise reduction, G1 gain 1, 0.8,    18.7, 12.2, 7.8 dB             21.1, 13.4, 7.8 dB           -3 to +0.5
+0.6 (pole e^-3)                                                     for white q                  dB
+same, gain 1, pole 0.3               16.5 dB                        18.5 dB                      -3 to +0.5
+planned pole, gain 1 and 0.6         SNDR 79.5, 67.9 dB             about 80, about 69 dB        1.5, 2 dB
+excess delay 0.05 Ts                 noise -1.1 dB                  0.0 dB                       2 dB
+excess delay 0.25 Ts, 0.5 Ts         peak X_Q 0.60 V, 6.9e8 V       bounded, runs away           0.65, 10 V
+thermal noise 1 uV/rtHz              +0.2 dB                        N0^2 abs(STF)^2 fs/N a bin   1 dB
+compression at last_swing_1db_v      -1.0000 dB                     -1 dB                        1e-4 dB
+==================================== ============================== ============================ ===========
+
+The quantization error is not quite white in this loop, since it runs close
+to overload with G1 (its in-band density is about 1 dB over the flat one),
+so the record's reduction falls up to 2.4 dB short of the white-noise
+integral. A single 8192-cycle record also scatters by about 1 dB between
+nearby parameter sets, which is why the noise comparisons allow 2 dB.
+
+Note that a comparator offset cannot move the mean code of a DC input while
+the integrators are ideal, because it is shaped like quantization error.
+Beyond half a step it moves the code itself: at zero input the first code is
++1, and the loop then rests X_Q inside what is left of the zero window. The
+mean code moves only through the integrators' leak, by the resting X_Q over
+the DC loop gain L0 = 1.5 A1 A2, and G1, whose DC gain is 1, takes even that
+away.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Op-amp poles beyond the first, slew rate and output current limits, and
+  any change of the op-amps' gain with the first integrator's swing.
+* DAC2 and DAC3 element mismatch (DAC2 follows the DWA selects, and DAC3's
+  errors are shaped by the last integrator), DAC pulse-edge asymmetry, and
+  clock jitter.
+* DAC3's switching 2 ns after the edge and the hold capacitor's charge
+  sharing, except as ``g1_path`` folds them into its gain and pole.
+* Comparator hysteresis, metastability and decision time beyond what
+  ``excess_delay`` carries, the ladder's span error and DAC3's droop of the
+  rails.
+* The integrators' offsets, the reference amplifier's offset, and the 100
+  Ohm source, all of which enter the DC rows but not the SNDR.
+* Noise other than a white input-referred density: no 1/f noise, no noise of
+  the last integrator or the quantizer, and no jitter.
+* Anything between the edges beyond the linear system: the peak of X_Q is
+  taken at the decisions, and compression acts only there, where the
+  comparators and the hold capacitor read X_Q.
+* The wake-up sequence. The loop starts from zero state with DWA's pointer at
+  0, as it does when the integrators leave reset.

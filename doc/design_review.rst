@@ -63,8 +63,10 @@ First review
      - costs SNDR
      - The pointer steps by the number of ones, modulo 4.
      - ``logic`` bench with the known trace ``tests/cases/dwa_trace.txt``, and
-       the planted fault ``tests/faults/dwa_signed_step.patch``. Model SNDR with
-       DAC mismatch: pending (``model``).
+       the planted fault ``tests/faults/dwa_signed_step.patch``. The model
+       copies the rotation and checks it against the same trace, and
+       ``tests/test_modulator.py`` shows the element error first-order
+       shaped. The SNDR row with the bench's mismatch: pending (``sndr``).
    * - 7
      - The DC budget left out the reference amplifier's offset and the
        window residue: 14 to 16 mV against 12 mV.
@@ -99,7 +101,9 @@ First review
      - No noise line for DAC1 or the reference: 76 nV/rtHz at 100 C.
      - costs margin
      - DAC1 35 nV/rtHz (Vov 0.3 V or degenerated), reference 25.
-     - Pending: the ``.noise`` estimate belongs to the model (``model``).
+     - The model adds an input-referred density (``thermal_noise_v_rthz``,
+       tested in ``tests/test_modulator.py``). The ``.noise`` estimate that
+       feeds it: pending (``sndr``).
    * - 12
      - 2 ns of a 31.25 ns period is alpha = 0.064, not 0.06.
      - minor

@@ -35,7 +35,8 @@ is drawn, and every bench that contains it (loop_last, g1_path and the
 whole-circuit benches) simulates its extracted netlist with the parallel
 fingers merged (doc/design.rst, Layout of the last integrator). The other
 blocks are schematics with junction areas and estimated wire loads. The
-Python model is not built yet. The whole-circuit benches start from
+Python model (`model/modulator.py`) runs from block figures, but no command
+bench feeds it from the corner benches yet. The whole-circuit benches start from
 power-down with every bias line and rail discharged, release `pd` at 400 ns,
 and measure over the 128 cycles after `data_valid`. The mismatch samples are
 three fixed seeds a corner for the DC rows and four at tt for the block rows.
@@ -59,7 +60,7 @@ three fixed seeds a corner for the DC rows and four at tt for the block rows.
 | pm_sink_line | ≥ 45° | 56.3° | 53.6° | 60.5° | met |
 | pm_ladder | ≥ 45° | 61.3° | 58.8° | 64.6° | met |
 | logic_checks, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| sndr, enhancement, agreement (model) | | | | | open, model not built |
+| sndr, enhancement, agreement (model) | | | | | open, model bench not built |
 | flow_routing, flow_setup, flow_hold | | | | | open, flow not built |
 
 Rows of our own, each covering a fault of a review (doc/design_review.rst):
@@ -197,7 +198,7 @@ whole 6.9 us quantizer schedule, whose threshold search needs reltol 1e-4.
 | `benches/` | ngspice testbenches, one a bench of `signoff/praxel.toml` |
 | `layout/` | the Magic script that draws the last integrator (`make layout`) |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
-| `model/` | the loop coefficients and a time-stepped loop in Python |
+| `model/` | the loop coefficients, and the modulator model with every block's non-ideal figures |
 | `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots and the finger merge of the extracted netlist |
 | `crossings/` | the configuration of the runs outside CI (crossings, duty cycling at slow and fast, the long sine) |
 | `signoff/` | the configuration, the locked limits and the list of open items |

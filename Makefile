@@ -6,7 +6,7 @@ RTL := rtl/praxel_logic.sv rtl/praxel_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl layout extract logic-bench sine test unit signoff loop crossings duty-corners long-sine
+.PHONY: all deps rtl layout extract logic-bench flow sine test unit signoff loop crossings duty-corners long-sine
 
 all: rtl
 
@@ -43,6 +43,10 @@ logic-bench:
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $(LOGIC)/praxel_logic_tb.vvp rtl/praxel_logic.sv tests/logic/praxel_logic_tb.sv
 	vvp -n $(LOGIC)/praxel_logic_tb.vvp
+
+# the logic through the stock OpenROAD flow, run by signoff as the bench flow
+flow:
+	flow/run.sh
 
 # whole circuit at typical with a -3 dBFS sine, and its plot
 sine: deps rtl extract

@@ -79,8 +79,9 @@ last integrator while it is held in reset.
 
 The selects leave flip-flops in the logic, so each changes at most once a
 period and never follows the comparators as they resolve one after another.
-DAC1 therefore switches a flip-flop delay (about 100 ps) after the falling
-edge. The retiming latches stay, because their second half is the rising-edge
+DAC1 therefore switches a flip-flop delay after the falling edge (100 ps in
+the d_cosim model, about 1.3 ns at slow in the routed logic, see Logic
+timing). The retiming latches stay, because their second half is the rising-edge
 flip-flop that gives DAC2b its delayed select.
 
 Wake-up from ``pd`` falling, counted in gated clock cycles: ``bias_en`` rises
@@ -203,6 +204,70 @@ that the comparators decide after the track switches have let go of X_Q.
 reset_n run data_valid sel3 sel2 sel1 sel0 code2 code1 code0``. The logic of
 ``rtl/praxel_logic.sv`` in Icarus through d_cosim, with its input and output
 bridges. It is not a listed cell, since it holds no transistors.
+
+Logic timing
+------------
+
+The logic is built by the stock OpenROAD flow for ihp-sg13g2
+(``flow/config.mk``, ``flow/praxel_logic.sdc``, ``make flow``) on a 60 x 60 um
+core. It has 20 flip-flops after synthesis, since ``reset_n`` and
+``converting`` are one register. The logic's ``clk`` pin carries ``clkg``,
+which also clocks the quantizer through ``clkq`` and the DAC's retiming
+latches, so every port budget counts from the clock at that pin and none
+from the registers behind the logic's own clock tree. The flow repairs the
+slow and fast Liberty corners together. The bench ``flow`` then times the
+routed database with the flow's SPEF once per corner, with that corner's
+Liberty alone and a derate of 0.95 early and 1.05 late on cells and nets.
+
+============================ ================================ ==========================================
+Port                         Budget                           Reason
+============================ ================================ ==========================================
+``thermometer[3:0]`` in      3.01 ns after the rising edge    ``clkq`` 1.01 ns after ``clkg`` at slow
+                             (0.48 ns at the earliest)        (0.48 ns at fast, clocking bench), then
+                                                              the decision_time row's 2 ns (1.25 ns at
+                                                              slow in the quantizer bench)
+``sel[3:0]`` out             1.60 ns after the falling edge   DAC1 and DAC2a switch within 2 ns of the
+                                                              edge, less 0.40 ns for the buffer in
+                                                              ``clocking`` and the open latch at slow
+                                                              (select_delay bench)
+``run`` out                  Ts/4 before the rising edge      gates ``clkg`` in an AND in ``clocking``,
+                                                              so it must settle while ``clkg`` is low
+``bias_en``, ``reset_n`` out Ts/4 before the rising edge      plain budget
+``code[2:0]``,               Ts/4 before the rising edge      taken outside on the rising edge, hold 0
+``data_valid`` out
+``pd`` in                    every register within Ts,        asynchronous, and the two-stage
+                             no hold check                    synchronizer holds every register for two
+                                                              edges after the release
+============================ ================================ ==========================================
+
+The 2 ns on the selects is our own budget. With the loop's coefficients, a
+DAC1 and DAC2a pulse that starts 2 ns late lifts the NTF's out-of-band peak
+from 1.50 to 1.67 and leaves the in-band NTF as it is (``loop.ntf_peak``).
+Loads are the clocking cells' inputs plus 5 fF of wire, and 20 fF on the
+pins as in the whole-circuit benches. Note that the Liberty corners are not
+the simulation corners: slow is 1.08 V at 125 C and fast 1.32 V at -40 C.
+
+The bench ``flow`` (``signoff sim signoff/praxel.toml flow --corner tt
+--samples 0``, working copy of branch flow) gave:
+
+========================= ========== ========== ===========
+Figure                    slow       fast       Limit
+========================= ========== ========== ===========
+route_violations          0                     0
+setup slack (ns)          0.713      1.229      at least 0
+hold slack (ns)           0.299      0.126      at least 0
+========================= ========== ========== ===========
+
+The worst setup path at both corners is a select. At slow ``sel`` reaches
+its pin 0.89 ns after the falling edge (0.39 ns of clock tree and inverter,
+0.27 ns in the flip-flop, 0.07 ns in the inverter that makes its set state
+from a reset flip-flop and 0.15 ns in the output buffer), so DAC1 switches
+about 1.3 ns after the edge (an NTF peak of 1.59), against 100 ps in the
+d_cosim model. At fast the
+pin is reached after 0.37 ns. The worst hold path is the synchronizer at fast.
+Two runs of the bench gave the same figures and took 79 and 85 CPU-seconds
+(62 and 68 s user, 17 and 18 s system) and 65 and 72 s of wall time, with
+the flow on two threads.
 
 Layout of the last integrator
 -----------------------------

@@ -17,16 +17,18 @@ def target_loop_filter(samples):
     return lfilter(numerator, np.polymul([1, -1], [1, -1]), impulse)[1:]
 
 
-def pulse_responses(samples, substeps=SUBSTEPS, dac2b_start=1.0):
+def pulse_responses(samples, substeps=SUBSTEPS, dac2b_start=1.0, retimed_delay=0.0):
     """X at t = 1 .. samples (in Ts) for a unit code at t = 0, one column per path.
 
     Paths: K1 (DAC1 through both integrators), K2 (DAC1 through the feedforward
     capacitor) and KH (DAC2a from Ts/2 to 3Ts/2 less DAC2b from Ts to 2Ts).
     Each column is for a coefficient of 1, with the loop's negative sign.
+    retimed_delay (in Ts) moves DAC1 and DAC2a, which leave the same latch.
     """
     dt = 1.0 / substeps
     times = (np.arange(samples * substeps) + 0.5) * dt
-    dac1 = ((times >= 0.5) & (times < 1.5)).astype(float)
+    start = 0.5 + retimed_delay
+    dac1 = ((times >= start) & (times < start + 1)).astype(float)
     dac2 = dac1 - ((times >= dac2b_start) & (times < dac2b_start + 1))
     first = -np.cumsum(dac1) * dt
     integrating = np.cumsum(first) * dt
@@ -41,6 +43,21 @@ def match_coefficients(samples=12, substeps=1024, dac2b_start=1.0):
     target = target_loop_filter(samples)
     coefficients, *_ = np.linalg.lstsq(responses, target, rcond=None)
     return dict(zip(("k1", "k2", "kh"), coefficients)), float(np.max(np.abs(responses @ coefficients - target)))
+
+
+def ntf_peak(k1, k2, kh, retimed_delay=0.0, substeps=1024):
+    """Largest |NTF| on the unit circle with DAC1 and DAC2a late by retimed_delay (in Ts).
+
+    Once the pulses have ended, each path's response is at most a ramp, so
+    L(z) (1 - z^-1)^2 is a short polynomial P and NTF = (1 - z^-1)^2 / ((1 - z^-1)^2 + P).
+    """
+    taps = -pulse_responses(8, substeps, retimed_delay=retimed_delay) @ np.array([k1, k2, kh])
+    polynomial = np.convolve(np.concatenate([[0.0], taps]), [1, -2, 1])[:9]
+    if np.max(np.abs(polynomial[5:])) > 1e-9:
+        raise ValueError(f"retimed_delay {retimed_delay} Ts leaves L(z) (1 - z^-1)^2 longer than 5 taps")
+    denominator = polynomial[:5] + np.array([1, -2, 1, 0, 0])
+    powers = np.exp(-1j * np.outer(np.linspace(0, np.pi, 2001), np.arange(5)))
+    return float(np.max(np.abs(powers[:, :3] @ np.array([1, -2, 1]) / (powers @ denominator))))
 
 
 def elements(k1, k2, kh, c1=2e-12, c_f=0.25e-12, i_ref=15e-6):

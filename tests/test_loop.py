@@ -45,3 +45,17 @@ def test_g1_path_lowers_quantization_noise():
     with_g1 = loop.sndr_db(loop.simulate(sine, pole=loop.enhancement_pole(), **coefficients)[0], 11, band_fraction=1 / 64)
     without_g1 = loop.sndr_db(loop.simulate(sine, pole=None, **coefficients)[0], 11, band_fraction=1 / 64)
     assert with_g1 > without_g1 + 10
+
+
+def test_ntf_peak_on_time_is_the_base_ntf_at_half_the_sampling_rate():
+    coefficients, _ = loop.match_coefficients()
+    assert loop.ntf_peak(**coefficients) == pytest.approx(4 / (1 + 1.219 + 0.448), rel=2e-3)
+
+
+def test_late_dac_raises_the_ntf_peak():
+    coefficients, _ = loop.match_coefficients()
+    on_time = loop.ntf_peak(**coefficients)
+    two_ns = loop.ntf_peak(**coefficients, retimed_delay=2 / 31.25)
+    assert 1.6 < two_ns < 1.75
+    assert loop.ntf_peak(**coefficients, retimed_delay=1 / 31.25) < two_ns
+    assert two_ns > on_time

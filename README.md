@@ -60,7 +60,7 @@ three fixed seeds a corner for the DC rows and four at tt for the block rows.
 | pm_ladder | ≥ 45° | 61.3° | 58.8° | 64.6° | met |
 | logic_checks, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | sndr, enhancement, agreement (model) | | | | | open, model not built |
-| flow_routing, flow_setup, flow_hold | | | | | open, flow not built |
+| flow_routing, flow_setup, flow_hold (routed logic, worst of slow and fast, `signoff sim` on branch flow) | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.713 ns, 0.126 ns | | | met |
 
 Rows of our own, each covering a fault of a review (doc/design_review.rst):
 
@@ -197,8 +197,9 @@ whole 6.9 us quantizer schedule, whose threshold search needs reltol 1e-4.
 | `benches/` | ngspice testbenches, one a bench of `signoff/praxel.toml` |
 | `layout/` | the Magic script that draws the last integrator (`make layout`) |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
+| `flow/` | the logic's configuration, constraints and run script for the stock OpenROAD flow (`make flow`) |
 | `model/` | the loop coefficients and a time-stepped loop in Python |
-| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots and the finger merge of the extracted netlist |
+| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots, the finger merge of the extracted netlist and the flow's figures |
 | `crossings/` | the configuration of the runs outside CI (crossings, duty cycling at slow and fast, the long sine) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |

@@ -195,8 +195,9 @@ whole 6.9 us quantizer schedule, whose threshold search needs reltol 1e-4.
 | `benches/` | ngspice testbenches, one a bench of `signoff/praxel.toml` |
 | `layout/` | the Magic script that draws the last integrator (`make layout`) |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper (`cells/logic.spice` places it in ngspice) |
+| `flow/` | the logic's configuration, constraints and run script for the stock OpenROAD flow (`make flow`) |
 | `model/` | the loop coefficients, and the modulator model with every block's non-ideal figures |
-| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots and the finger merge of the extracted netlist |
+| `scripts/` | measurements of the whole-circuit benches, the long-sine comparison, the collector of run pages, the plots, the finger merge of the extracted netlist and the flow's figures |
 | `crossings/` | the configuration of the runs outside CI (crossings, duty cycling at slow and fast, the long sine) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |

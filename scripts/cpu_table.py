@@ -20,31 +20,33 @@ def analysis_seconds(log):
 
 
 def seconds_by_bench(run):
-    """{bench: [seconds of each run]} from run/spec/BENCH/WHERE/run.log."""
+    """{bench: [seconds of each run, None where its log printed no time]} from run/spec/BENCH/WHERE/run.log."""
     benches = {}
     logs = sorted(Path(run).glob("spec/*/*/run.log"))
     if not logs:
         raise SystemExit(f"cpu_table: {run} holds no spec/*/*/run.log")
     for log in logs:
-        seconds = analysis_seconds(log)
-        if seconds is None:
-            raise SystemExit(f"cpu_table: {log} has no total analysis time")
-        benches.setdefault(log.parent.parent.name, []).append(seconds)
+        benches.setdefault(log.parent.parent.name, []).append(analysis_seconds(log))
     return benches
 
 
 def table(benches):
     lines = ["| Bench | Runs | CPU each | Total |", "|---|---|---|---|"]
-    for bench, seconds in sorted(benches.items(), key=lambda item: -sum(item[1])):
-        each = f"{min(seconds):.0f} s" if len(seconds) == 1 else f"{min(seconds):.0f} to {max(seconds):.0f} s"
-        lines.append(f"| {bench} | {len(seconds)} | {each} | {sum(seconds) / 60:.1f} min |")
-    whole = [value for bench, seconds in benches.items() if bench in WHOLE_CIRCUIT for value in seconds]
-    total = sum(sum(seconds) for seconds in benches.values())
+    timed = {bench: [value for value in seconds if value is not None] for bench, seconds in benches.items()}
+    for bench, seconds in sorted(benches.items(), key=lambda item: (-sum(timed[item[0]]), item[0])):
+        known = timed[bench]
+        if not known:
+            lines.append(f"| {bench} | {len(seconds)} | not printed | |")
+            continue
+        each = f"{min(known):.0f} s" if len(known) == 1 else f"{min(known):.0f} to {max(known):.0f} s"
+        if len(known) < len(seconds):
+            each += f" ({len(seconds) - len(known)} runs printed none)"
+        lines.append(f"| {bench} | {len(seconds)} | {each} | {sum(known) / 60:.1f} min |")
+    whole = [value for bench, seconds in timed.items() if bench in WHOLE_CIRCUIT for value in seconds]
     lines += [
         "",
-        f"The {len(whole)} whole-circuit transients took {sum(whole) / 60:.0f} CPU-minutes"
-        f" ({min(whole, default=0):.0f} to {max(whole, default=0):.0f} s each), and every ngspice run of"
-        f" the specification group {total / 60:.0f} CPU-minutes.",
+        f"The {len(whole)} timed whole-circuit transients took {sum(whole) / 60:.0f} CPU-minutes"
+        f" ({min(whole, default=0):.0f} to {max(whole, default=0):.0f} s each).",
     ]
     return lines
 

@@ -200,7 +200,8 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
        impedance and the sampler's loads (rows ``threshold_error``,
        ``hysteresis``, ``decision_time``), ``code_errors`` of the
        whole-circuit benches (rows ``codes_negative``, ``codes_positive``),
-       and the offset with mismatch (row ``comparator_offset``, 13.6 mV sigma).
+       and the offset with mismatch (row ``comparator_offset``, 9.6 mV sigma in the
+       clean-clone run of d9758f4).
    * - 3
      - The ladder span was 8.7 % low at slow, and DAC3's inverters passed 5
        to 12 uA from vqh to vql, so the span followed the code.

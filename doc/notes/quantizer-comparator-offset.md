@@ -15,4 +15,4 @@ With DAC3's switch drivers in the sampler (the latches now see one small
 inverter) the `make test` run on a clean clone gave 13.6 mV sigma over the four
 samples at tt, within the 15 mV row, with little margin.
 
-In the clean-clone `.ci/run` of commit d74cc3f, two extra devices ahead of the comparators in the quantizer's netlist (a span capacitor, since removed) gave every later device a new mismatch draw, and the row read 16.2 mV. The row's figure is the signed error of the worst of the four comparators in each sample, so it runs above the spread of a single comparator: the sixteen thresholds of that run lay 9.7 mV RMS from their ladder values. With the margin this small, the fixes listed above are still to be made.
+In the clean-clone `.ci/run` of commit d74cc3f, two extra devices ahead of the comparators in the quantizer's netlist (a span capacitor, since removed) gave every later device a new mismatch draw, and the row read 16.2 mV. The row's figure is the signed error of the worst of the four comparators in each sample, so it runs above the spread of a single comparator: the sixteen thresholds of that run lay 9.7 mV RMS from their ladder values. With the capacitor removed again, the clean-clone run of commit d9758f4 read 9.6 mV on the row. A row that moves this much with the draw has little margin, so the fixes listed above are still to be made.

@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from cpu_table import analysis_seconds as log_seconds
+
 
 def rows_of(run):
     """(row text, limit, worst, unit, where, status) for each row of a run's spec/table.md."""
@@ -34,13 +36,9 @@ def extracted_cells(run):
 
 def analysis_seconds(run):
     """ngspice's total analysis time over the run's simulations, as text."""
-    total, found = 0.0, False
-    for log in sorted((Path(run) / "spec").glob("*/*/run.log")):
-        for line in log.read_text(errors="replace").splitlines():
-            if line.startswith("Total analysis time (seconds) ="):
-                total += float(line.split("=")[1])
-                found = True
-    return f"{total:.0f}" if found else "none logged"
+    seconds = [log_seconds(log) for log in sorted((Path(run) / "spec").glob("*/*/run.log"))]
+    seconds = [value for value in seconds if value is not None]
+    return f"{sum(seconds):.0f}" if seconds else "none logged"
 
 
 def main(argv=None):

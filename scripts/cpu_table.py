@@ -19,6 +19,15 @@ def analysis_seconds(log):
     return sum(times) if times else None
 
 
+def replace_marked(path, begin, end, lines, who):
+    """Puts lines, framed by the markers begin and end, in place of the marked block of a file."""
+    text = Path(path).read_text()
+    start, stop = text.find(begin), text.find(end)
+    if start < 0 or stop < start:
+        raise SystemExit(f"{who}: {path} has no markers {begin!r} and {end!r}")
+    Path(path).write_text(text[:start] + "\n".join([begin, *lines, end]) + text[stop + len(end):])
+
+
 def seconds_by_bench(run):
     """{bench: [seconds of each run, None where its log printed no time]} from run/spec/BENCH/WHERE/run.log."""
     benches = {}
@@ -56,12 +65,7 @@ def main(argv=None):
     parser.add_argument("run", help="a signoff run folder, such as build/signoff/praxel")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args(argv)
-    block = [BEGIN, "", *table(seconds_by_bench(arguments.run)), "", END]
-    readme = Path(arguments.readme).read_text()
-    start, stop = readme.find(BEGIN), readme.find(END)
-    if start < 0 or stop < start:
-        raise SystemExit(f"cpu_table: {arguments.readme} has no CPU markers")
-    Path(arguments.readme).write_text(readme[:start] + "\n".join(block) + readme[stop + len(END):])
+    replace_marked(arguments.readme, BEGIN, END, ["", *table(seconds_by_bench(arguments.run)), ""], "cpu_table")
     return 0
 
 

@@ -35,8 +35,9 @@ They simulate the extracted last integrator, with its parallel fingers merged
 (doc/design.rst, Layout of the last integrator), and every other block from
 its schematic with junction areas and estimated wire loads, so signoff names
 their netlist "schematic". loop_last simulates the extracted last integrator
-alone, which signoff names "configured", and g1_path simulates it with the
-sampler and clocking schematics. The mismatch samples are three fixed seeds a corner for the
+with the sampler and comparator schematics on X_Q, in reset and in both
+integrating phases, and g1_path simulates it with the sampler and clocking
+schematics. The mismatch samples are three fixed seeds a corner for the
 DC rows and four at tt for the block rows. The Python model
 (`model/modulator.py`) runs from block figures, but no command bench feeds it
 from the corner benches yet, so its rows (sndr, enhancement, agreement) have

@@ -1,4 +1,4 @@
-Wake-up of both integrators from power-down with the bias as it comes, reset held, no clock
+Wake-up of both integrators from power-down with the bias as it comes, reset held, comparators not clocked
 
 * supplies and controls, real edges through 50 Ohm
 vdd vdd 0 {vdd}
@@ -24,7 +24,14 @@ rsourcen sourcen vinn 100
 xreference vref vbp vbn ibo1 ibo2 ibq vcm bias_en bias_enb vdd 0 reference
 vlow low 0 0
 vhigh high 0 {vdd}
-xdac low high low high low vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
+xdac clkg high low high low vg1p vg1n vg2p vg2n vbp vbn bias_en bias_enb vdd 0 feedback_dac
+
+* The DAC's latches are clocked from pd release on, as in the loop, so DAC2b
+* holds DAC2a's select. Left unclocked, DAC2b kept its start-up state, whose
+* 1.2 uA into the last virtual grounds the reset's series resistors turn into
+* an offset of X_Q.
+vclock clock_source 0 pulse(0 {vdd} 15.6n 100p 100p 15.5n 31.25n)
+rclock clock_source clkg 50
 xquantizer xqp xqn low ibq t0 t1 t2 t3 tb0 tb1 tb2 tb3 vqh vqup vqmid vqdown vql vcm vref bias_en bias_enb vdd 0 quantizer
 
 * integrators

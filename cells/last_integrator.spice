@@ -47,9 +47,9 @@ xrgn3 rgn3 rn vss rppd w=0.5u l=6.7u b=0
 
 * reset switches
 * In reset the op-amp closes its own loop through C_F's switches, so X_Q
-* starts from vg2 and the input common mode follows the CMFB. The 0.5/1 um
-* switches left 0.27 V on X_Q at slow, where a TG at mid-rail on 1.08 V has
-* little overdrive, and 2/0.5 um with a 4/0.5 um PMOS leave 20 mV.
+* starts from vg2 and the input common mode follows the CMFB. On 1.08 V at
+* slow a TG at mid-rail has little overdrive, so the switches are 2/0.5 um and
+* 4/0.5 um (0.5/1 um left 0.27 V on X_Q).
 * A second pair on bias_en opens them in power-down, so that X_Q floats
 * there: the quantizer's arms and ladder join xqp to xqn, and with X_Q held
 * at the input level they drew 8 uA from the input's sense node.
@@ -57,12 +57,28 @@ xresetnp vgp reset resetp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd
 xresetpp vgp resetb resetp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xresetnn vgn reset resetn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xresetpn vgn resetb resetn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xawakeresetnp resetp bias_en xqp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xawakeresetpp resetp bias_enb xqp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xawakeresetnn resetn bias_en xqn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xawakeresetpn resetn bias_enb xqn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xawakeresetnp resetp bias_en resetrp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpp resetp bias_enb resetrp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xawakeresetnn resetn bias_en resetrn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xawakeresetpn resetn bias_enb resetrn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
+* 50 kOhm in series with the reset switches, as four units. Above about
+* 5 MHz C_F then closes the loop in reset as it does while integrating,
+* where a plain short made the op-amp a follower driving both tracking banks.
+* A current into either virtual ground in reset moves its side of X_Q by
+* 50 mV a microampere.
+xrresetp1 resetrp rresetp1 vss rppd w=0.5u l=24.05u b=0
+xrresetp2 rresetp1 rresetp2 vss rppd w=0.5u l=24.05u b=0
+xrresetp3 rresetp2 rresetp3 vss rppd w=0.5u l=24.05u b=0
+xrresetp4 rresetp3 xqp vss rppd w=0.5u l=24.05u b=0
+xrresetn1 resetrn rresetn1 vss rppd w=0.5u l=24.05u b=0
+xrresetn2 rresetn1 rresetn2 vss rppd w=0.5u l=24.05u b=0
+xrresetn3 rresetn2 rresetn3 vss rppd w=0.5u l=24.05u b=0
+xrresetn4 rresetn3 xqn vss rppd w=0.5u l=24.05u b=0
+
+* Miller capacitor of 21 um and a 12 um nulling resistor, for the two
+* tracking banks on X_Q in reset and one while integrating
 xamp vgp vgn xqp xqn vcm ib bias_en bias_enb vdd vss nb ns tail fp fn cm opamp_core
 + input_width=32u input_length=0.7u input_fingers=4 tail_units=8 sink_units=18
-+ miller_side=14u nulling_length=2u sense_length=1u
++ miller_side=21u nulling_length=12u sense_length=1u
 .ends last_integrator

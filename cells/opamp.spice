@@ -116,7 +116,8 @@ xsinkp outp ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8
 xsinkn outn ns s2 vss sg13_lv_nmos w=20u l=2u ng=2 m={sink_units} ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * Miller compensation
-* The nulling resistor is about 1/gm of the output stage.
+* A nulling resistor above 1/gm of the output stage puts the zero in the
+* left half-plane.
 xrzp fp zp vss rppd w=1u l={nulling_length} b=0
 xrzn fn zn vss rppd w=1u l={nulling_length} b=0
 xccp zp outp cap_cmim w={miller_side} l={miller_side}

@@ -19,6 +19,9 @@ The loop is scaled in quantizer steps (LSB). One LSB is 0.2 V differential at
 the last integrator's output X_Q. The code is ``c = ones(t) - 2`` and runs
 from -2 to +2. Full scale at the input is 0.6 V differential, so an input of
 0.3 V differential gives an average code of +1.
+The figures hold with each input driven through 100 Ohm at vdd/2 and ``vref``
+through 50 Ohm, as in the whole-circuit benches. A source resistance R_s on
+each input lowers the gain by R_s/(R_in + R_s).
 
 Signs are chosen so that a positive input raises X_Q and the code:
 
@@ -90,7 +93,9 @@ after two synchronizing flip-flops, ``reset_n`` rises at cycle 16, and
 clock starts at cycle 8, so the first code is valid when the integrators leave
 reset, and the bias lines and the ladder have 14 cycles (437.5 ns) from
 ``bias_en`` to settle. Every logic output is low in power-down, so ``reset_n``
-is active low.
+is active low. ``pd`` must be high while ``vdd`` ramps, because only ``pd``
+clears the logic's registers. With ``pd`` low at power-up the sequencer can
+stop with the integrators in reset and ``data_valid`` high.
 
 In power-down the integrators' reset switches are open as well as their
 bias, through a second switch in series on ``bias_en``, so x1, X_Q and both
@@ -99,11 +104,16 @@ and DAC1's switches hang on the input's sense node, which then gives under
 0.1 uA at fast and 100 C. The op-amps' NMOS bias lines are held at vss.
 
 In reset each op-amp closes its own loop through the switches across its
-integrating capacitor, so the input common mode follows the CMFB and X_Q
-starts from the last op-amp's own offset plus the drop that R1's current makes
-across the switches (about 20 mV at slow with a 0.3 V input). The reset
+integrating capacitor, so the input common mode follows the CMFB. The reset
 switches are transmission gates of 2/0.5 um and 4/0.5 um, because on 1.08 V at
-slow a gate at mid-rail has little overdrive.
+slow a gate at mid-rail has little overdrive. In the last integrator the
+switches reach ``xqp`` through 50 kOhm, so that above about 5 MHz C_F alone
+closes the loop, as it does while integrating. A plain short made the op-amp a
+follower with both banks tracking on X_Q, and it rang near 100 MHz
+(doc/notes/integrator-reset-phase-margin.md). X_Q starts from the op-amp's own
+offset plus what R1's current drops across the switches and that resistor,
+within 15 mV at every corner with a 0.3 V input (``integrator_wake``). Any
+other current into ``vg2p`` in reset moves ``xqp`` by 50 mV a microampere.
 
 Each op-amp's first-stage load is a fixed part and 20 uA from the CMFB. The
 fixed part mirrors one tail unit through two copies of the input devices, one
@@ -136,7 +146,9 @@ bias_enb vdd vss``. R_in from ``vinp`` to ``vgp``, C1 from ``vgp`` to ``x1p``
 ``last_integrator``: ``x1p x1n xqp xqn vgp vgn rp rn gp gn d3p d3n vcm ib
 reset resetb bias_en bias_enb vdd vss``. R1 and C_ff from ``x1p`` to ``vgp``,
 C_F from ``vgp`` to ``xqp``, C_g from ``gp`` to ``vgp``, the R_g chain from
-``d3p`` to ``rp``.
+``d3p`` to ``rp``. ``reset`` high joins ``vgp`` to ``xqp`` through two switches
+and 50 kOhm. The op-amp's Miller capacitor (21 um) and nulling resistor
+(12 um) are sized for X_Q loaded by both tracking banks in reset.
 
 The plan set R_g C_g = Ts/3, but the rppd units, the drive switches and the
 banks hang about 0.15 pF on ``rp``, which slowed the network to near Ts and
@@ -289,10 +301,12 @@ sit on the axis. The rows, from the bottom:
 ================ ==============================================================
 Row              Contents
 ================ ==============================================================
-resistor         R1, 32 bars of 0.5 x 39.03 um a side with ``vgp`` at the outer
-                 end, and R_g, four 0.5 x 6.7 um bars a side with ``rp`` next
-                 to the axis, dummy bars between; both chains end at the top
-                 of the row
+resistor         the reset's series resistor, four 0.5 x 24.05 um bars a side
+                 at the outer end, whose ends go down to the channel below the
+                 row; R1, 32 bars of 0.5 x 39.03 um a side with ``vgp`` at its
+                 outer end, and R_g, four 0.5 x 6.7 um bars a side with ``rp``
+                 next to the axis, both ending at the top of the row; dummy
+                 bars between the chains
 capacitor_1, _2  C_F, C_ff and C_g from one 7.4 um MIM unit, four units a side
                  and row, mixed (C_F, C_g, C_ff in each row) with a dummy unit
                  at each end; capacitor_1 is drawn upside down
@@ -307,8 +321,11 @@ sink             output sinks, 18 fingers of 20 um a side, the ns diode and its
                  park switch on the axis, the sinks' power-down switch
 tail             the nb mirror interdigitated (eight tail units, the CMFB
                  tails, the diode and the fixed unit on the axis), the keep
-                 sinks, the CMFB pairs, the Miller capacitors (14 um) and the
-                 nulling resistors at the ends
+                 sinks and the CMFB pairs
+compensation     the Miller capacitors (21 um) at the ends and the nulling
+                 resistors (1 x 12 um) beside them; in the tail row their
+                 height left the middle devices beyond 20 um from a substrate
+                 tie (LU.b)
 ================ ==============================================================
 
 Each rppd bar's heads add 140 Ohm, so R1's bars are 8 um shorter in all than
@@ -326,8 +343,9 @@ its mirror image. Substrate ties run between the rows into a guard ring, and
 well ties between the PMOS rows.
 
 What couples to ``vgp`` from ``xqp`` adds to C_F, and while the integrator
-runs the awake switch joins ``resetp`` to ``xqp``, so the layout keeps both
-away from ``vgp`` (doc/notes/layout-virtual-ground-coupling.md). The two
+runs the awake switch joins ``resetp`` to ``xqp`` through the series
+resistor, so the layout keeps both away from ``vgp``
+(doc/notes/layout-virtual-ground-coupling.md). The two
 capacitor rows face each other with the ``xqp`` plates of C_F, and C_g and
 C_ff take both plates out on the far side. The reset switch and its awake
 switch are one two-finger device with ``vgp`` on its outer strip, placed at

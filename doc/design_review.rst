@@ -302,3 +302,16 @@ saved, showed the faults below. Each has a note under ``doc/notes``.
      - costs the input row
      - The first integrator's reset switches also open in power-down.
      - Row ``input_pd_current``.
+   * - 15
+     - With both banks and four comparators on X_Q, the last op-amp had 3.4
+       deg of margin in reset at fast, and 53.4 deg integrating.
+     - rings at every wake
+     - 50 kOhm in series with the reset switches, Miller capacitor 21 um,
+       nulling resistor 12 um.
+     - ``loop_last`` in all three states (row ``pm_last``).
+   * - 16
+     - ``pd`` low at power-up leaves the sequencer stopped with data_valid
+       high, and a source resistance lowers the gain unnoticed.
+     - misleads the user
+     - Both are stated in Timing and Conventions.
+     - Documentation only.

@@ -101,7 +101,7 @@ proc down_nets {unit flip} {
     }
 }
 
-set partner {x1p x1n vgp vgn xqp xqn fp fn zp zn ta tb resetp resetn gp gn rp rn d3p d3n}
+set partner {x1p x1n vgp vgn xqp xqn fp fn zp zn ta tb resetp resetn resetrp resetrn gp gn rp rn d3p d3n}
 set partner [dict create {*}$partner {*}[lreverse $partner]]
 
 proc swap_net {net} {
@@ -128,14 +128,14 @@ proc mirrored {left {centre {}}} {
     return [concat $left $centre $right]
 }
 
-# resistor chain with both ends at the top: bar i meets bar i + 1 at the
-# bottom for even i, else at the top
-proc chain {w l count first last prefix} {
+# resistor chain with both ends at the top (or the bottom): bar i meets
+# bar i + 1 at the bottom for even i, else at the top
+proc chain {w l count first last prefix {ends top}} {
     set bars {}
     for {set i 0} {$i < $count} {incr i} {
         set after [expr {$i == $count - 1 ? $last : "_$prefix$i"}]
         set before [expr {$i == 0 ? $first : "_$prefix[expr {$i - 1}]"}]
-        if {$i % 2} {
+        if {($i % 2) != ($ends eq "bottom")} {
             lappend bars [list r $w $l $after $before]
         } else {
             lappend bars [list r $w $l $before $after]
@@ -355,14 +355,17 @@ set driver [fet p 8 0.5 36 vdd xqp fp]
 
 # The reset switch and its power-down switch are in series, vgp outermost.
 # They sit at the top of their rows, since the awake switch joins resetp to
-# xqp and what runs beside vgp from either adds to C_F.
-set reset_n {n 2 0.5 2 {vgp resetp xqp} {reset bias_en} top}
-set reset_p {p 4 0.5 2 {vgp resetp xqp} {resetb bias_enb} top}
+# X_Q's series resistor and what runs beside vgp from either adds to C_F.
+set reset_n {n 2 0.5 2 {vgp resetp resetrp} {reset bias_en} top}
+set reset_p {p 4 0.5 2 {vgp resetp resetrp} {resetb bias_enb} top}
 
 # R1 is 32 bars a side. Each bar's heads add 140 Ohm, so the bars are 8 um
 # shorter in all than the schematic's 1257.2 um, which keeps its 639 kOhm.
+# The reset's series resistor takes its ends to the channel below the row,
+# away from vgp.
 set rows {}
-lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 39.03 32 vgp x1p r1P] \
+lappend rows resistor [mirrored [list $long_dummy {*}[chain 0.5 24.05 4 resetrp xqp rsP bottom] \
+    $long_dummy {*}[chain 0.5 39.03 32 vgp x1p r1P] \
     $long_dummy {*}[chain 0.5 6.7 4 d3p rp rgP]]]
 lappend rows capacitor_1 [mirrored [list $dummy_cap $C_F $C_ff $C_g $C_F]]
 lappend rows capacitor_2 [mirrored [list $dummy_cap $C_g $C_F $C_ff $C_g]]
@@ -375,10 +378,14 @@ lappend rows load [mirrored [list [fet p 1 0.13 1 fp vdd bias_en] [fet p 8 0.5 2
      [fet p 8 0.5 1 ib vdd ib] [fet p 1 0.13 1 ib vdd bias_en]]]
 lappend rows sink [mirrored [list $sink [fet n 20 0.13 1 s2 vss bias_en]] \
     [list [fet n 1 0.13 1 ns vss bias_enb] [fet n 20 2 1 ns s2 ns]]]
-lappend rows tail [mirrored [list {c 14 zp xqp} {r 1 2 zp fp} [fet n 10 0.13 1 s1 vss bias_en] \
+lappend rows tail [mirrored [list [fet n 10 0.13 1 s1 vss bias_en] \
     [fet n 3.8 1 1 vss vss vss] [fet n 3.8 1 1 fp s1 nb] [fet n 8 1 1 cm ta xqp] [fet n 8 1 1 cmreference ta vcm] \
     [fet n 10 1 1 vss vss vss] [fet n 10 1 1 ta s1 nb] $tail $tail $tail $tail] \
     [list [fet n 1 0.13 1 nb vss bias_enb] [fet n 10 1 1 nb s1 nb] [fet n 10.835 1 1 fixedtail s1 nb]]]
+
+# The Miller capacitors have a row of their own, since in the tail row their
+# height left the middle devices more than 20 um from a substrate tie (LU.b).
+lappend rows compensation [mirrored [list {c 21 zp xqp} {r 1 12 zp fp} {fill}]]
 
 # The capacitor rows face each other with their xqp plates, and the resistor
 # row turns its ends up, so vgp and xqp never share a channel there.

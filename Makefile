@@ -63,11 +63,11 @@ model:
 # Runs outside CI, each recorded in doc/ with its failures. A run that misses
 # or fails is kept in the page, so these targets do not stop on it.
 JOBS ?= 4
-CROSSINGS := ss_hot_low ff_cold_low tt_low tt_high ss_fast_passives ff_slow_passives
+CROSSINGS := ss_hot_low ff_cold_low ff_cold_high tt_low tt_high ss_fast_passives ff_slow_passives
 
 crossings: rtl extract
 	rm -rf $(BUILD)/crossings
-	for corner in $(CROSSINGS); do for bench in dc_positive dc_negative; do \
+	for corner in $(CROSSINGS); do for bench in dc_positive dc_negative loop_last; do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim crossings/outside_ci.toml $$0 --corner $$1 --samples 0 --out $(BUILD)/crossings/$$0-$$1 > /dev/null 2>&1; true'
 	python3 scripts/collect_runs.py doc/crossings.md "Crossings of the operating ranges" "make crossings" $(BUILD)/crossings/* \

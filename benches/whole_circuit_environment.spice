@@ -13,7 +13,11 @@
 * point failed on a singular matrix at slow (mismatch sample 2). 1 TOhm from
 * every node to ground defines them and moves no figure by more than a
 * picoampere.
-.option klu chgtol=1e-13 rshunt=1e12
+* An absolute current tolerance of 0.1 pA instead of 1 pA: dc_positive at tt
+* with mismatch sample 3 stopped on a time step as the comparators first
+* fired, at 10 fC and at 100 fC of charge tolerance alike, and ran through
+* with it at the same CPU time and figures.
+.option klu chgtol=1e-13 rshunt=1e12 abstol=1e-13
 
 .param ts=31.25n
 

@@ -377,13 +377,13 @@ Figure                              Value
 =================================== ========================================
 DRC (KLayout deck)                  0 violations
 LVS                                 matched
-last_integrator.area_um2            48088 (162.4 x 294.9 um)
-last_integrator.wiring_fF           1692 (sum of Magic's wire capacitances)
+last_integrator.area_um2            53264 (164.8 x 322.0 um)
+last_integrator.wiring_fF           1783 (sum of Magic's wire capacitances)
 ``vgp`` to ground                   46.7 fF
 ``vgp`` to ``x1p``, ``xqp``         3.6 fF, 3.5 fF
 ``vgp`` to ``resetp``, ``gp``       1.0 fF, 4.4 fF
 ``gp`` to ground                    13.4 fF
-``rp``                              1.0 fF
+``rp``                              0.9 fF
 =================================== ========================================
 
 With the merged netlist, ``signoff sim signoff/praxel.toml BENCH --corner
@@ -427,9 +427,9 @@ circuit equations                 2861         3299
 The extracted run takes 2.4 % more, with the same time points and
 iterations, where finger by finger it took 21 % more.
 
-The block is 43 % smaller than in the first pass (83922 um2). What is left
-empty lies beside the resistor row and the narrow pair rows, which rows
-placed side by side would take.
+The block is 37 % smaller than in the first pass (83922 um2). What is left
+empty lies beside the resistor row, the narrow pair rows and the Miller
+capacitors, which rows placed side by side would take.
 
 Model
 -----
@@ -506,7 +506,8 @@ Field                    Unit             Ideal    Taken from
 first_gain_db            dB               inf      ``loop_first``, gain_db
 first_ugf_mhz            MHz              inf      ``loop_first``, ugf_mhz
 last_gain_db             dB               inf      ``loop_last``, gain_db
-last_ugf_mhz             MHz              inf      ``loop_last``, ugf_mhz
+last_ugf_mhz             MHz              inf      ``loop_last``, ugf_mhz (integrating,
+                                                   a bank tracking)
 last_swing_1db_v         V at X_Q         inf      no bench prints it yet
 rc_error                 relative         0        the corner's RC spread (+21 % slow,
                                                    -19 % fast)

@@ -31,3 +31,8 @@ In the loop the DAC is clocked from pd release and DAC2b follows DAC2a, so the b
 The larger Miller capacitor slows the integrator's answer to each G1 charge step.
 On the extracted block g1_path gives a gain of 0.951, 0.961 and 0.959 (was 0.954, 0.964, 0.962) and a pole of 0.174, 0.239 and 0.169 (was 0.166, 0.207, 0.165), inside the rows' 0.95 and 0.24 with little to spare.
 Ten tail units instead of eight gave 0.210 at slow on the schematic (0.219 with eight), but 2.6 deg less in reset at ff, 1.32 V, 0 C, and 48 uW more, so they were not taken.
+
+## A time-step stop in the first clean-clone run
+
+In the clean-clone `.ci/run` of commit b7f1e48, dc_positive at tt with mismatch sample 3 stopped with "timestep too small" at 673 ns, as the comparators fired for the first time in reset. The other 26 whole-circuit transients ran through. A copy of the deck stopped at the same time point with charge tolerances of 10, 50, 100 and 200 fC, with maxord=2 and with itl4=50, and ran through with abstol=1e-13 or with gmin=1e-11.
+Over the whole record, abstol=1e-13 gave the same figures as the default at tt (error 0.39 %, wake-up 803.6 ns, power 3.732 mW against 3.732 mW) in 461 CPU-s against 461 CPU-s, and 0.39 % with no code error for sample 3 (438 CPU-s), so the whole-circuit decks now set it.

@@ -13,11 +13,11 @@
 * point failed on a singular matrix at slow (mismatch sample 2). 1 TOhm from
 * every node to ground defines them and moves no figure by more than a
 * picoampere.
-* An absolute current tolerance of 0.1 pA instead of 1 pA: dc_positive at tt
-* with mismatch sample 3 stopped on a time step as the comparators first
-* fired, at 10 fC and at 100 fC of charge tolerance alike, and ran through
-* with it at the same CPU time and figures.
-.option klu chgtol=1e-13 rshunt=1e12 abstol=1e-13
+* abstol 0.1 pA and gmin 10 pS: two runs stopped on a time step about 1 ns
+* after a rising edge, where the comparators regenerate, at the same time
+* point whatever the charge tolerance. Each ran through with these, at 3 to
+* 4 % more CPU and with the same figures (doc/notes/integrator-reset-phase-margin.md).
+.option klu chgtol=1e-13 rshunt=1e12 abstol=1e-13 gmin=1e-11
 
 .param ts=31.25n
 

@@ -386,30 +386,33 @@ last_integrator.wiring_fF           1783 (sum of Magic's wire capacitances)
 ``rp``                              0.9 fF
 =================================== ========================================
 
-With the merged netlist, ``signoff sim signoff/praxel.toml BENCH --corner
-CORNER --samples 0`` gave:
+With the merged netlist, the clean-clone ``.ci/run`` of commit 4241bb1 gave
+(no mismatch):
 
-============================== ======== ========== ========== ==============
-Bench, figure                  tt       slow       fast       Limit
-============================== ======== ========== ========== ==============
-loop_last, pm_deg              73.0     73.9       72.3       at least 55
-loop_last, cm_pm_deg           62.1     64.9       60.5       at least 45
-g1_path, g1_gain               0.954    0.967      0.961      0.95 to 1.05
-g1_path, g1_pole               0.166    0.207      0.165      0.04 to 0.24
-dc_positive, error_pct         0.39                0.39       at most 2 %
-dc_positive, code_errors       0                   0          0
-dc_positive, select_errors     0                   0          0
-dc_positive, release peak      0.471 V             0.485 V    at most 0.55 V
-dc_negative, error_pct         0.39                           at most 2 %
-============================== ======== ========== ========== ==============
+================================= ======== ========== ========== ==============
+Bench, figure                     tt       slow       fast       Limit
+================================= ======== ========== ========== ==============
+loop_last, pm_deg (worst state)   68.7     79.2       62.7       at least 55
+loop_last, in reset               68.7     82.4       62.7
+loop_last, integrating, tracking  85.6     94.7       84.7
+loop_last, cm_pm_deg              82.2     91.8       77.3       at least 45
+g1_path, g1_gain                  0.951    0.961      0.959      0.95 to 1.05
+g1_path, g1_pole                  0.174    0.239      0.169      0.04 to 0.24
+dc_positive, error_pct            0.39     0.78       0.39       at most 2 %
+dc_negative, error_pct            0.39     0.78       0.39       at most 2 %
+dc_positive, release peak         0.464 V  0.424 V    0.486 V    at most 0.55 V
+dc_negative, release peak         0.452 V  0.421 V    0.477 V    at most 0.55 V
+================================= ======== ========== ========== ==============
 
-On the schematic, g1_path gives 0.955, 0.967 and 0.962, so the drawn block
-costs the G1 gain at most 0.1 %. dc_positive's other rows at tt are close to
-the schematic's (wake-up 804 ns against 804 ns, power 3.553 mW against 3.545 mW,
-X_Q common mode 5.0 mV against 4.3 mV).
+Every run of the two DC benches had no code or select error. On the
+schematic, g1_path gives 0.952, 0.960 and 0.960, so the drawn block costs the
+G1 gain at most 0.1 %. The Miller capacitor that the reset needs slows the
+integrator's answer to each G1 charge step, and the G1 rows are met with
+little margin (doc/notes/integrator-reset-phase-margin.md).
 
-CPU. dc_positive at tt was run on the schematic and on the merged netlist at
-the same time, each on one thread (``signoff sim ... --out build/dcp-sch``
+CPU. On the layout before the reset resistor and the compensation row,
+dc_positive at tt was run on the schematic and on the merged netlist at the
+same time, each on one thread (``signoff sim ... --out build/dcp-sch``
 with ``--schematic``, and ``--out build/dcp-ext``), and again from copies of
 the two run decks with ``rusage all``:
 

@@ -9,117 +9,150 @@ The specification sets the power row at typical, 1.2 V and 27 C, so at the other
 
 | Run | Row | Limit | Figure | Corner | Status | Extracted | CPU |
 |---|---|---|---|---|---|---|---|
-| dc_negative-ff_cold_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | ff_cold_low | met on the schematic | last_integrator | 380 |
-| dc_negative-ff_cold_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 380 |
-| dc_negative-ff_cold_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 380 |
-| dc_negative-ff_cold_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.51563 | ff_cold_low | met on the schematic | last_integrator | 380 |
-| dc_negative-ff_slow_passives | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | ff_slow_passives | met on the schematic | last_integrator | 393 |
-| dc_negative-ff_slow_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 393 |
-| dc_negative-ff_slow_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 393 |
-| dc_negative-ff_slow_passives | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.43397 | ff_slow_passives | met on the schematic | last_integrator | 393 |
-| dc_negative-ss_fast_passives | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ss_fast_passives | met on the schematic | last_integrator | 410 |
-| dc_negative-ss_fast_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 410 |
-| dc_negative-ss_fast_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 410 |
-| dc_negative-ss_fast_passives | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.47149 | ss_fast_passives | met on the schematic | last_integrator | 410 |
-| dc_negative-ss_hot_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0 | ss_hot_low | met on the schematic | last_integrator | 369 |
-| dc_negative-ss_hot_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 369 |
-| dc_negative-ss_hot_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 369 |
-| dc_negative-ss_hot_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.42029 | ss_hot_low | met on the schematic | last_integrator | 369 |
-| dc_negative-tt_high | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | tt_high | met on the schematic | last_integrator | 416 |
-| dc_negative-tt_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 416 |
-| dc_negative-tt_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 416 |
-| dc_negative-tt_high | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.46615 | tt_high | met on the schematic | last_integrator | 416 |
-| dc_negative-tt_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | tt_low | met on the schematic | last_integrator | 398 |
-| dc_negative-tt_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 398 |
-| dc_negative-tt_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 398 |
-| dc_negative-tt_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.45166 | tt_low | met on the schematic | last_integrator | 398 |
-| dc_positive-ff_cold_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.57 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.57 | ff_cold_low | missed on the schematic (stretch) | last_integrator | 381 |
-| dc_positive-ff_cold_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.6651 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.0485 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 381 |
-| dc_positive-ff_cold_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 0.95811 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.50101 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 1.1501 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.3821 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 8.1489 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.19969 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_cold_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0011563 | ff_cold_low | met on the schematic | last_integrator | 381 |
-| dc_positive-ff_slow_passives | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 1.1719 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.46 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.46 | ff_slow_passives | missed on the schematic (stretch) | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 4.2543 | ff_slow_passives | missed on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 3.6761 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 2.8387 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.43343 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 3.3658 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.22 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 6.8882 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.21158 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ff_slow_passives | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.031375 | ff_slow_passives | met on the schematic | last_integrator | 403 |
-| dc_positive-ss_fast_passives | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.72 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.72 | ss_fast_passives | missed on the schematic (stretch) | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.2628 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 0.92429 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 2.9332 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.48541 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 4.2515 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 6.5488 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 11.358 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.0148 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_fast_passives | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.00076105 | ss_fast_passives | met on the schematic | last_integrator | 411 |
-| dc_positive-ss_hot_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.7 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.7 | ss_hot_low | missed on the schematic (stretch) | last_integrator | 372 |
-| dc_positive-ss_hot_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 2.7916 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.1256 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 372 |
-| dc_positive-ss_hot_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 3.1112 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.42224 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.91873 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.4611 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.4806 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.31344 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-ss_hot_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0052281 | ss_hot_low | met on the schematic | last_integrator | 372 |
-| dc_positive-tt_high | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.5 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.5 | tt_high | missed on the schematic (stretch) | last_integrator | 412 |
-| dc_positive-tt_high | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 4.3458 | tt_high | missed on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.2142 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 412 |
-| dc_positive-tt_high | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 0.60815 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.45451 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.46907 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.5214 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 2.8342 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.07386 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_high | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0013833 | tt_high | met on the schematic | last_integrator | 412 |
-| dc_positive-tt_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.64 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.64 | tt_low | missed on the schematic (stretch) | last_integrator | 402 |
-| dc_positive-tt_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.1676 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 0.98414 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 402 |
-| dc_positive-tt_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 1.8133 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.46101 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.70066 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.4963 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 7.6803 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.11456 | tt_low | met on the schematic | last_integrator | 402 |
-| dc_positive-tt_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.001313 | tt_low | met on the schematic | last_integrator | 402 |
+| dc_negative-ff_cold_high | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % |  |  | not measured | last_integrator | 534 |
+| dc_negative-ff_cold_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  |  |  | not measured | last_integrator | 534 |
+| dc_negative-ff_cold_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  |  |  | not measured | last_integrator | 534 |
+| dc_negative-ff_cold_high | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V |  |  | not measured | last_integrator | 534 |
+| dc_negative-ff_cold_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | ff_cold_low | met on the schematic | last_integrator | 630 |
+| dc_negative-ff_cold_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 630 |
+| dc_negative-ff_cold_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 630 |
+| dc_negative-ff_cold_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.50359 | ff_cold_low | met on the schematic | last_integrator | 630 |
+| dc_negative-ff_slow_passives | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 1.1719 | ff_slow_passives | met on the schematic | last_integrator | 691 |
+| dc_negative-ff_slow_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 691 |
+| dc_negative-ff_slow_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 691 |
+| dc_negative-ff_slow_passives | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.44731 | ff_slow_passives | met on the schematic | last_integrator | 691 |
+| dc_negative-ss_fast_passives | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ss_fast_passives | met on the schematic | last_integrator | 692 |
+| dc_negative-ss_fast_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 692 |
+| dc_negative-ss_fast_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 692 |
+| dc_negative-ss_fast_passives | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.4719 | ss_fast_passives | met on the schematic | last_integrator | 692 |
+| dc_negative-ss_hot_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ss_hot_low | met on the schematic | last_integrator | 623 |
+| dc_negative-ss_hot_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 623 |
+| dc_negative-ss_hot_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 623 |
+| dc_negative-ss_hot_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.40605 | ss_hot_low | met on the schematic | last_integrator | 623 |
+| dc_negative-tt_high | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | tt_high | met on the schematic | last_integrator | 660 |
+| dc_negative-tt_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 660 |
+| dc_negative-tt_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 660 |
+| dc_negative-tt_high | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.47015 | tt_high | met on the schematic | last_integrator | 660 |
+| dc_negative-tt_low | Bitstream average over 128 cycles after data-valid, -0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | tt_low | met on the schematic | last_integrator | 649 |
+| dc_negative-tt_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, -0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 649 |
+| dc_negative-tt_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, -0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 649 |
+| dc_negative-tt_low | Peak \|X_Q\| from reset release to the window's end, -0.3 V (transistors) | at most 0.55 V | 0.45539 | tt_low | met on the schematic | last_integrator | 649 |
+| dc_positive-ff_cold_high | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.45 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.45 | ff_cold_high | missed on the schematic (stretch) | last_integrator | 658 |
+| dc_positive-ff_cold_high | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 5.0285 | ff_cold_high | missed on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.3439 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 658 |
+| dc_positive-ff_cold_high | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 1.4655 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.52167 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.74445 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.4089 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 2.5602 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.034548 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_high | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0011501 | ff_cold_high | met on the schematic | last_integrator | 658 |
+| dc_positive-ff_cold_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.57 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.57 | ff_cold_low | missed on the schematic (stretch) | last_integrator | 623 |
+| dc_positive-ff_cold_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.6657 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.0481 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 623 |
+| dc_positive-ff_cold_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 0.96486 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.48378 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 1.1399 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.381 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 6.9302 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.20034 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_cold_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0011574 | ff_cold_low | met on the schematic | last_integrator | 623 |
+| dc_positive-ff_slow_passives | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.7813 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.47 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.47 | ff_slow_passives | missed on the schematic (stretch) | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 4.2538 | ff_slow_passives | missed on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 3.6738 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 2.8408 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.4528 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 3.363 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.205 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 7.0147 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.2115 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ff_slow_passives | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.031366 | ff_slow_passives | met on the schematic | last_integrator | 675 |
+| dc_positive-ss_fast_passives | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.72 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.72 | ss_fast_passives | missed on the schematic (stretch) | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.2633 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 0.92427 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 2.9539 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.46256 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 4.673 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 6.0002 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 8.7686 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.013775 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_fast_passives | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0007614 | ss_fast_passives | met on the schematic | last_integrator | 704 |
+| dc_positive-ss_hot_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.71 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.71 | ss_hot_low | missed on the schematic (stretch) | last_integrator | 622 |
+| dc_positive-ss_hot_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 2.7916 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.1252 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 622 |
+| dc_positive-ss_hot_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 3.0891 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.41191 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 1.1762 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.4934 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 0.82903 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.31381 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-ss_hot_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0052292 | ss_hot_low | met on the schematic | last_integrator | 622 |
+| dc_positive-tt_high | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0.3906 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.49 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.49 | tt_high | missed on the schematic (stretch) | last_integrator | 683 |
+| dc_positive-tt_high | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 4.3463 | tt_high | missed on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 1.2139 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 683 |
+| dc_positive-tt_high | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 0.60725 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.45828 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.41361 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 1.5819 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 2.5504 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.073825 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_high | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0013846 | tt_high | met on the schematic | last_integrator | 683 |
+| dc_positive-tt_low | Bitstream average over 128 cycles after data-valid, +0.3 V input, error in % of 0.6 V full scale (transistors) | at most 2 % | 0 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Power-down release to data-valid, with the following window meeting the DC row (transistors) | at most 1000 ns | 803.64 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Power-down release to data-valid, stretch (transistors) | at most 500 ns | 803.64 | tt_low | missed on the schematic (stretch) | last_integrator | 690 |
+| dc_positive-tt_low | Power from vdd and vref while converting (transistors) | at most 4.2 mW | 3.1674 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Current from vdd and vref in power-down with the clock running (transistors) | at most 5 uA | 0.98402 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Model against transistors on the RMS of the last integrator's output over the same 128 cycles | at most 15 % |  |  | not measured | last_integrator | 690 |
+| dc_positive-tt_low | Distance of the first op-amp's virtual-ground common mode from vdd/2, averaged over the 128 cycles (transistors) | at most 50 mV | 1.7873 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Cycles after data-valid whose retimed DAC1 select does not hold code + 2 ones, +0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Decisions after data-valid whose code disagrees with X_Q against the ideal thresholds, outside 30 mV, +0.3 V (transistors) | at most 0  | 0 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Peak \|X_Q\| from reset release to the window's end, +0.3 V (transistors) | at most 0.55 V | 0.45638 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Distance of the last op-amp's virtual-ground common mode from vcm, averaged over the 128 cycles (transistors) | at most 50 mV | 0.77997 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | First integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 3.5381 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Last integrator's output common mode against vcm, averaged over the 128 cycles (transistors) | at most 20 mV | 7.0512 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | vcm against vdd/2, averaged over the 128 cycles (transistors) | at most 1 % | 0.11456 | tt_low | met on the schematic | last_integrator | 690 |
+| dc_positive-tt_low | Current drawn from the input's sense node in power-down, worst side (transistors) | at most 0.1 uA | 0.0013136 | tt_low | met on the schematic | last_integrator | 690 |
+| loop_last-ff_cold_high | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 62.051 | ff_cold_high | met on the schematic | last_integrator | 3 |
+| loop_last-ff_cold_high | Common-mode feedback phase margin, last integrator | at least 45 deg | 76.864 | ff_cold_high | met on the schematic | last_integrator | 3 |
+| loop_last-ff_cold_low | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 65.963 | ff_cold_low | met on the schematic | last_integrator | 3 |
+| loop_last-ff_cold_low | Common-mode feedback phase margin, last integrator | at least 45 deg | 79.24 | ff_cold_low | met on the schematic | last_integrator | 3 |
+| loop_last-ff_slow_passives | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 67.687 | ff_slow_passives | met on the schematic | last_integrator | 2 |
+| loop_last-ff_slow_passives | Common-mode feedback phase margin, last integrator | at least 45 deg | 83.059 | ff_slow_passives | met on the schematic | last_integrator | 2 |
+| loop_last-ss_fast_passives | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 74.341 | ss_fast_passives | met on the schematic | last_integrator | 3 |
+| loop_last-ss_fast_passives | Common-mode feedback phase margin, last integrator | at least 45 deg | 85.391 | ss_fast_passives | met on the schematic | last_integrator | 3 |
+| loop_last-ss_hot_low | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 76.676 | ss_hot_low | met on the schematic | last_integrator | 0 |
+| loop_last-ss_hot_low | Common-mode feedback phase margin, last integrator | at least 45 deg | 88.344 | ss_hot_low | met on the schematic | last_integrator | 0 |
+| loop_last-tt_high | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 66.328 | tt_high | met on the schematic | last_integrator | 3 |
+| loop_last-tt_high | Common-mode feedback phase margin, last integrator | at least 45 deg | 81.094 | tt_high | met on the schematic | last_integrator | 3 |
+| loop_last-tt_low | Differential phase margin of the last integrator's op-amp in its loaded loop (extracted once drawn) | at least 55 deg | 71.914 | tt_low | met on the schematic | last_integrator | 2 |
+| loop_last-tt_low | Common-mode feedback phase margin, last integrator | at least 45 deg | 84.061 | tt_low | met on the schematic | last_integrator | 2 |

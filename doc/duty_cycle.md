@@ -9,15 +9,15 @@ In CI these benches run at tt only, so here their rows are judged at slow and fa
 
 | Run | Row | Limit | Figure | Corner | Status | Extracted | CPU |
 |---|---|---|---|---|---|---|---|
-| duty_cycle-fast | DC error at +0.3 V over the 128 cycles after the second data-valid, with 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.3906 | fast | met on the schematic | last_integrator | 566 |
-| duty_cycle-fast | Second power-down release to data-valid, after 1 us of power-down in mid-conversion (transistors) | at most 1000 ns | 797.22 | fast | met on the schematic | last_integrator | 566 |
-| duty_cycle-fast | DC error at +0.3 V after the second data-valid, 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.3906 | fast | met on the schematic | last_integrator | 566 |
-| duty_cycle-fast | Second power-down release to data-valid (transistors) | at most 1000 ns | 797.22 | fast | met on the schematic | last_integrator | 566 |
-| duty_cycle-slow | DC error at +0.3 V over the 128 cycles after the second data-valid, with 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | slow | met on the schematic | last_integrator | 575 |
-| duty_cycle-slow | Second power-down release to data-valid, after 1 us of power-down in mid-conversion (transistors) | at most 1000 ns | 797.49 | slow | met on the schematic | last_integrator | 575 |
-| duty_cycle-slow | DC error at +0.3 V after the second data-valid, 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | slow | met on the schematic | last_integrator | 575 |
-| duty_cycle-slow | Second power-down release to data-valid (transistors) | at most 1000 ns | 797.49 | slow | met on the schematic | last_integrator | 575 |
-| overload-fast | Cycles after the input steps from 0.7 V (above full scale, for 2 us) to -0.3 V until the 32-cycle average is within 2 % (transistors) | at most 32  | 11 | fast | met on the schematic | last_integrator | 455 |
-| overload-fast | Cycles from the step out of overload until the 32-cycle average is within 2 % (transistors) | at most 32  | 11 | fast | met on the schematic | last_integrator | 455 |
-| overload-slow | Cycles after the input steps from 0.7 V (above full scale, for 2 us) to -0.3 V until the 32-cycle average is within 2 % (transistors) | at most 32  | 14 | slow | met on the schematic | last_integrator | 486 |
-| overload-slow | Cycles from the step out of overload until the 32-cycle average is within 2 % (transistors) | at most 32  | 14 | slow | met on the schematic | last_integrator | 486 |
+| duty_cycle-fast | DC error at +0.3 V over the 128 cycles after the second data-valid, with 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | fast | met on the schematic | last_integrator | 851 |
+| duty_cycle-fast | Second power-down release to data-valid, after 1 us of power-down in mid-conversion (transistors) | at most 1000 ns | 797.22 | fast | met on the schematic | last_integrator | 851 |
+| duty_cycle-fast | DC error at +0.3 V after the second data-valid, 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | fast | met on the schematic | last_integrator | 851 |
+| duty_cycle-fast | Second power-down release to data-valid (transistors) | at most 1000 ns | 797.22 | fast | met on the schematic | last_integrator | 851 |
+| duty_cycle-slow | DC error at +0.3 V over the 128 cycles after the second data-valid, with 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | slow | met on the schematic | last_integrator | 778 |
+| duty_cycle-slow | Second power-down release to data-valid, after 1 us of power-down in mid-conversion (transistors) | at most 1000 ns | 797.48 | slow | met on the schematic | last_integrator | 778 |
+| duty_cycle-slow | DC error at +0.3 V after the second data-valid, 1 us of power-down in mid-conversion (transistors) | at most 2 % | 0.7813 | slow | met on the schematic | last_integrator | 778 |
+| duty_cycle-slow | Second power-down release to data-valid (transistors) | at most 1000 ns | 797.48 | slow | met on the schematic | last_integrator | 778 |
+| overload-fast | Cycles after the input steps from 0.7 V (above full scale, for 2 us) to -0.3 V until the 32-cycle average is within 2 % (transistors) | at most 32  | 11 | fast | met on the schematic | last_integrator | 663 |
+| overload-fast | Cycles from the step out of overload until the 32-cycle average is within 2 % (transistors) | at most 32  | 11 | fast | met on the schematic | last_integrator | 663 |
+| overload-slow | Cycles after the input steps from 0.7 V (above full scale, for 2 us) to -0.3 V until the 32-cycle average is within 2 % (transistors) | at most 32  | 14 | slow | met on the schematic | last_integrator | 629 |
+| overload-slow | Cycles from the step out of overload until the 32-cycle average is within 2 % (transistors) | at most 32  | 14 | slow | met on the schematic | last_integrator | 629 |

@@ -35,4 +35,10 @@ Ten tail units instead of eight gave 0.210 at slow on the schematic (0.219 with 
 ## A time-step stop in the first clean-clone run
 
 In the clean-clone `.ci/run` of commit b7f1e48, dc_positive at tt with mismatch sample 3 stopped with "timestep too small" at 673 ns, as the comparators fired for the first time in reset. The other 26 whole-circuit transients ran through. A copy of the deck stopped at the same time point with charge tolerances of 10, 50, 100 and 200 fC, with maxord=2 and with itl4=50, and ran through with abstol=1e-13 or with gmin=1e-11.
-Over the whole record, abstol=1e-13 gave the same figures as the default at tt (error 0.39 %, wake-up 803.6 ns, power 3.732 mW against 3.732 mW) in 461 CPU-s against 461 CPU-s, and 0.39 % with no code error for sample 3 (438 CPU-s), so the whole-circuit decks now set it.
+Over the whole record, abstol=1e-13 gave the same figures as the default at tt (error 0.39 %, wake-up 803.6 ns, power 3.732 mW against 3.732 mW) in 461 CPU-s against 461 CPU-s, and 0.39 % with no code error for sample 3 (438 CPU-s; 455 CPU-s with gmin=1e-11 instead), so the whole-circuit decks set it.
+
+The next clean-clone run (commit 4241bb1) ran all 27 whole-circuit transients through. In `make crossings` on the same commit, dc_negative at ff, 1.32 V, 0 C stopped on a time step at 4.079 us, again about 1 ns after a rising edge. A copy of the deck, cut at 4.2 us, stopped at the same point with the default 10 fC charge tolerance and ran through with gmin=1e-11 as well (393 CPU-s against 380 CPU-s to the stop). The power-down currents of both copies with gmin=1e-11 agree with those without it to seven digits. The earlier circuit had run that crossing through. The whole-circuit decks now set gmin=1e-11 with abstol=1e-13.
+
+## The sine row in the second clean-clone run
+
+In the clean-clone `.ci/run` of commit 4241bb1 the sine bench at tt gave a fitted amplitude error of 1.28 %, where the run of d9758f4 gave 0.25 %. A copy of the earlier circuit run again gave 0.25 %. The fit takes the raw codes of 128 cycles, whose residual after the fit is 0.153 V rms before the change and 0.157 V after it, which leaves the fitted amplitude a standard error of about 0.02 V (4.6 % of 0.425 V) if the residual were white. Both figures are inside that scatter, so the change of the row says little about the loop's gain. The peak of X_Q after reset release in that record, with the sine near its crest, went from 0.64 V to 0.69 V.
